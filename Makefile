@@ -1,0 +1,57 @@
+# Lawmote: benches, tests and sign-off.
+#   make bench                     the settle bench at tt (the main job)
+#   make bench CORNER=ss TEMP=-20 VDD=1.08 BENCH=settle
+#   make mismatch                  300 fixed seeds of the mismatch bench at tt
+#   make test                      the measurement code's tests
+#   make check                     what CI runs: tests, signoff run on every configuration, pending list
+SHELL   := /bin/bash
+PYTHON  ?= python3
+VENV    := $(CURDIR)/.venv
+export PATH := $(VENV)/bin:$(PATH)
+export MPLCONFIGDIR := $(CURDIR)/build/mpl
+export OPENBLAS_NUM_THREADS := 1
+
+BENCH   ?= settle
+CORNER  ?= tt
+TEMP    ?=
+VDD     ?=
+SAMPLES ?= 300
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+comma   := ,
+AT      := $(strip $(if $(TEMP),temp=$(TEMP)) $(if $(VDD),vdd=$(VDD)))
+ATARG   := $(if $(AT),--at $(subst $() ,$(comma),$(AT)))
+
+.PHONY: all bench mismatch test check venv layout extract model datasheet clean
+
+all: check
+
+$(VENV)/.done: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --no-cache-dir --disable-pip-version-check -q -r requirements.txt
+	touch $@
+
+venv: $(VENV)/.done
+
+bench: venv
+	signoff sim signoff/lawmote.toml $(BENCH) --corner $(CORNER) $(ATARG)
+
+mismatch: venv
+	mkdir -p build
+	signoff sim signoff/lawmote.toml mismatch --corner tt --samples $(SAMPLES) | tee build/mismatch-$(SAMPLES).txt
+
+test: venv
+	$(VENV)/bin/python -m pytest -q tests
+
+check: test
+	@set -e; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; start=$$(date +%s); \
+	  signoff run $$config; \
+	  echo "signoff run $$config took $$(( $$(date +%s) - start )) s"; \
+	done
+	@echo "== signoff/pending (open items, each with its reason)"; cat signoff/pending
+
+layout extract model datasheet:
+	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
+
+clean:
+	rm -rf build spec

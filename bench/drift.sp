@@ -1,0 +1,24 @@
+* drift: VREF over temperature, DC sweep -20..85 C in 1 C steps (27 C is a point), EN high
+* The drift extractor (lawmote.measure, the bench's post script) reads drift.raw and prints
+* the box figure ppm_per_c and vref_v at 27 C. The deck prints ibias_min_na, the lowest
+* delivered bias over the sweep, so a sweep that lands in the zero-current state fails.
+.include ../netlist/lawmote_ref.sp
+.include ../netlist/lawmote.sp
+VDD vdd 0 {vdd}
+REN vdd en 1k
+RT2 vdd trim2 1k
+RT1 trim1 0 1k
+RT0 trim0 0 1k
+XDUT vdd 0 en trim0 trim1 trim2 vref ibias lawmote
+CL vref 0 2p
+VIB ibias 0 0.5
+* a start for the operating point on the running branch (a guess only, not a constraint)
+.nodeset v(xdut.vgp)={vdd-0.35} v(xdut.xref.vgn)=0.18 v(xdut.xref.xcore.vgc)=0.6 v(xdut.xref.xcore.vx)=0.07 v(xdut.xref.xsu.s)={vdd}
+.control
+save v(vref) i(vib)
+dc temp -20 85 1
+let ibias_min_na = vecmin(i(vib))*1e9
+print ibias_min_na
+write drift.raw v(vref)
+.endc
+.end

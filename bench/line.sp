@@ -1,0 +1,24 @@
+* line: VREF over VDD 1.08..1.32 V at the corner's temperature (DC sweep of the supply,
+* which starts from the corner's vdd). EN and TRIM2 are tied to the swept supply through
+* 1 kohm. Prints mv_per_v = (max - min of VREF)/0.24 V and ibias_min_na over the sweep.
+.include ../netlist/lawmote_ref.sp
+.include ../netlist/lawmote.sp
+VDD vdd 0 {vdd}
+REN vdd en 1k
+RT2 vdd trim2 1k
+RT1 trim1 0 1k
+RT0 trim0 0 1k
+XDUT vdd 0 en trim0 trim1 trim2 vref ibias lawmote
+CL vref 0 2p
+VIB ibias 0 0.5
+.nodeset v(xdut.vgp)={vdd-0.35} v(xdut.xref.vgn)=0.18 v(xdut.xref.xcore.vgc)=0.6 v(xdut.xref.xcore.vx)=0.07 v(xdut.xref.xsu.s)={vdd}
+.control
+save v(vref) i(vib)
+dc VDD 1.08 1.32 0.01
+let mv_per_v = (vecmax(v(vref)) - vecmin(v(vref)))/0.24*1e3
+let ibias_min_na = vecmin(i(vib))*1e9
+let vref_lo_v = v(vref)[0]
+let vref_hi_v = v(vref)[24]
+print mv_per_v ibias_min_na vref_lo_v vref_hi_v
+.endc
+.end

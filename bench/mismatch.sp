@@ -1,0 +1,25 @@
+* mismatch: one fixed-seed sample of VREF, buffer offset included (the sign-off draws the
+* samples). A short settle transient: EN rises at 0.5 us, VREF is read at 10 us.
+.include ../netlist/lawmote_ref.sp
+.include ../netlist/lawmote.sp
+VDD vdd 0 {vdd}
+VEN ens 0 PWL(0 0 0.5u 0 0.501u {vdd})
+REN ens en 1k
+VT2 t2s 0 {vdd}
+RT2 t2s trim2 1k
+RT1 trim1 0 1k
+RT0 trim0 0 1k
+XDUT vdd 0 en trim0 trim1 trim2 vref ibias lawmote
+CL vref 0 2p
+VIB ibias 0 0.5
+.options method=gear reltol=1e-4
+.control
+save v(vref) i(vib)
+tran 1n 10u
+meas tran vref_at avg v(vref) from=9.5u to=10u
+meas tran ib avg i(vib) from=9.5u to=10u
+let vref_mv = vref_at*1e3
+let ibias_na = ib*1e9
+print vref_mv ibias_na
+.endc
+.end

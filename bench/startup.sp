@@ -1,0 +1,25 @@
+* startup: VDD ramps 0 -> vdd in 100 us with EN high (EN and TRIM2 follow the supply
+* through 1 kohm); run to 130 us. The settling finder (post script) reads startup.raw and
+* prints t_settle_us = max(0, last exit from the 1 % band - ramp end), which a dead core
+* fails because its final value lies outside the window. Prints vref_v and ibias_na at the end.
+.include ../netlist/lawmote_ref.sp
+.include ../netlist/lawmote.sp
+VDD vdd 0 PWL(0 0 100u {vdd})
+REN vdd en 1k
+RT2 vdd trim2 1k
+RT1 trim1 0 1k
+RT0 trim0 0 1k
+XDUT vdd 0 en trim0 trim1 trim2 vref ibias lawmote
+CL vref 0 2p
+VIB ibias 0 0.5
+.options method=gear reltol=1e-4
+.control
+save v(vref) i(vib)
+tran 10n 130u
+meas tran vref_v avg v(vref) from=128u to=130u
+meas tran ib avg i(vib) from=128u to=130u
+let ibias_na = ib*1e9
+print vref_v ibias_na
+write startup.raw v(vref)
+.endc
+.end

@@ -1,0 +1,45 @@
+* lawmote_buf -- output buffer of the Lawmote voltage reference (IHP SG13G2)
+*
+* Unity-gain buffer: a five-transistor NMOS-input OTA whose two input
+* devices are self-cascoded (each input transistor is a long lower device
+* under a wide upper device on the same gate). The upper device holds the
+* lower one's drain still, so the supply-dependent drain swing of the
+* diode side no longer reaches the lower device: without it the halo
+* NMOS's DIBL gives about 25 mV/V of line sensitivity, with it about 4 mV/V.
+* The 2 pF load at VREF is the dominant pole; no compensation capacitor.
+*
+* Ports
+*   VDD   supply, 1.08 to 1.32 V
+*   VSS   ground
+*   ENI   enable, high when on (gates the PMOS pull-up)
+*   ENB   enable bar, low when on (gates the NMOS pull-down)
+*   VBN   tail bias: gate of the bias bank's diode sg13_lv_nmos w=1u l=4u
+*         (about 100 nA at tt 27 C); pulled to VSS by the bias bank when off
+*   VR    non-inverting input, the unbuffered reference (0.50 to 0.70 V);
+*         sees gates only
+*   VFB   inverting input; the top cell ties it to VREF
+*   VREF  output, 2 pF load, no DC load
+*
+* Tail current: 15 x the bias diode current (1.54 uA at tt 27 C with
+* 100 nA, 1.18 uA with 77 nA). Off state: VBN low stops the tail, ENI low
+* pulls the mirror gate to VDD so M4 is off, ENB high holds VREF at VSS.
+
+.subckt lawmote_buf VDD VSS ENI ENB VBN VR VFB VREF
+* tail: 15x the w=1u l=4u bias diode, same geometry -> 1.54 uA, slews 2 pF at 0.77 V/us
+XMT   tail VBN  VSS  VSS sg13_lv_nmos w=1u l=4u ng=1 m=15
+* input pair, lower halves: W*L = 8 um2 -> sigma(VT) 1.4 mV each, moderate inversion (gm/Id ~16/V)
+XM1B  x1   VR   tail VSS sg13_lv_nmos w=2u l=4u ng=1 m=1
+XM2B  x2   VFB  tail VSS sg13_lv_nmos w=2u l=4u ng=1 m=1
+* input pair, upper halves: 16x the lower W/L -> lower drain held ~0.12 V, line ~4 mV/V; W/L 8 keeps Vds = Vgs saturated at ff 85 C, VR 0.5 V
+XM1T  g    VR   x1   VSS sg13_lv_nmos w=32u l=4u ng=8 m=1
+XM2T  VREF VFB  x2   VSS sg13_lv_nmos w=32u l=4u ng=8 m=1
+* PMOS mirror: W/L 2 -> Vsg 0.48 V at ss -20 C leaves the input pair 0.1 V; L=4u -> VA ~25 V; 0.5 pF mirror node keeps PM > 80 deg
+XM3   g    g    VDD  VDD sg13_lv_pmos w=8u l=4u ng=2 m=1
+XM4   VREF g    VDD  VDD sg13_lv_pmos w=8u l=4u ng=2 m=1
+* power-down pull-up on the mirror gate: off M3/M4 hard when ENI is low (halves off current); enabled leakage 0.2 nA into g at ff 85 C, negligible
+XMPU  g    ENI  VDD  VDD sg13_lv_pmos w=0.5u l=0.5u ng=1 m=1
+* power-down pull-down on VREF, two small devices stacked: holds VREF at VSS when off; 0.15/0.13 um,
+* the kit's least leaky NMOS, with a small gate against tunnelling while disabled
+XMPD1 VREF ENB  pd   VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XMPD2 pd   ENB  VSS  VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+.ends lawmote_buf

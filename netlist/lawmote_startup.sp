@@ -1,0 +1,35 @@
+* lawmote_startup: start-up injector that turns itself off
+* Ports: VDD VSS ENI ENB VGP VGN
+* The sense node S compares a PMOS sense unit on VGP (I0/8) with an NMOS sink on the
+* core's weak-inversion gate line VGN (about I0/32). While the core is off or starting
+* (sense below sink), S is low, SB is high and the injector pulls VGP down, which turns
+* every mirror on. Once the core runs, the sense wins by 4:1, S rises to VDD, the
+* injector is off and the branch carries only the sink current (about 6 nA).
+* ENB resets S to its arming level (low) while disabled, so every enable, even after a
+* short drop-out, starts armed; the injector's ENI device keeps it from fighting the
+* core's VGP pull-up while disabled. With EN high during a supply ramp there is no reset:
+* CS holds S low against the sense PMOS's drain junction and the inverter's gate, which
+* couple S to the rising VDD, so the block is armed when the supply comes up.
+.subckt lawmote_startup VDD VSS ENI ENB VGP VGN
+* sense: one PU on VGP, I0/8 = 25 nA when running
+XMS  S   VGP VDD VDD sg13_lv_pmos w=0.75u l=3u ng=1 m=1
+* sink: W/L = 1/16 against the core's M2 (W/L = 2) on the same gate line, I0/32
+XMK  S   VGN VSS VSS sg13_lv_nmos w=0.5u l=8u ng=1 m=1
+* arming capacitor: 50 fF MIM to VSS, several times S's coupling to VDD
+XCS  S   VSS cap_cmim w=5.8u l=5.8u
+* reset to the arming level while disabled; 0.15/0.13 um, least leakage in this kit
+XMR  S   ENB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+* inverter S -> SB: stacked pairs; the PMOS long enough that the crossing current while S
+* moves is low, the NMOS 0.15/0.13 um for the least off leakage at ff, 85 C
+XIPA SB  S   ip  VDD sg13_lv_pmos w=0.5u l=1u ng=1 m=1
+XIPB ip  S   VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1 m=1
+XINA SB  S   in  VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XINB in  S   VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+* injector: pulls VGP down while SB is high and the block is enabled; l=8u limits the
+* injected current to about 1 uA, enough to start the core within 0.1 us
+XMI1 VGP SB  ni  VSS sg13_lv_nmos w=0.5u l=8u ng=1 m=1
+* ENI switch, two 0.5/0.13 um in series: a single 0.5/0.5 um device leaked 7 nA from the
+* VGP pull-up at ff, 85 C while disabled
+XMI2 ni  ENI nj  VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XMI3 nj  ENI VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+.ends lawmote_startup

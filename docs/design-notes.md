@@ -1,0 +1,70 @@
+# Lawmote design notes
+
+Each design failure met, its cause and its fix. Figures are from ngspice on the schematic (first-cut transistors) at the corners named; "design sweep" means a scratch deck run while designing (not a committed bench), "sign-off run" means `signoff run signoff/lawmote.toml` or `signoff sim` on the committed benches.
+
+## VREF level against drift (open: lawmote:spec:drift)
+
+- **What failed.** The architecture expected a short-segment stacked unit to put the compensated VREF near 0.6 V. Design sweeps of the whole core (tt, then ss and ff) over segment lengths 0.13–1 µm and widths 0.15–1 µm put the first-order flat point (zero end-to-end slope over −20..85 °C) at 0.485 V (1 µm and 0.3 µm segments) to 0.53–0.545 V (0.13–0.15 µm segments) at tt, and about 60 mV lower at ff. A PMOS stack (flipped core) flattens near 0.51–0.535 V, no higher.
+- **Cause.** A first-order compensated VREF extrapolates to the unit's threshold at 0 K, VT0(T0) + |dVT0/dT|·T0, whatever the PTAT terms: here about 0.54 V at tt. vref_typ asks ≥ 0.55 V at tt and vref_corners ≥ 0.50 V at ff, −20 °C, so VR must sit above the flat point, at a positive slope of roughly 8–10 ppm/°C per mV.
+- **Fix so far.** Segment 0.15 µm (shortest not at the minimum), X/Y = 7/4: tt 0.563 V, ff −20 °C 0.501 V; drift 232 (tt), 212 (ss), 349 (ff) ppm/°C (sign-off run). X/Y = 6/4 meets drift at every corner (149/151/232, design sweep) but puts ff at 0.490 V and tt at 0.552 V. The two rows cannot both hold with a first-order cancellation of one threshold; the ΔVT or curvature branch the specification plans ("a curvature-correction branch ... follows later") is the way out. Attempts are recorded below under "Drift attempts".
+
+## Bias output spread over temperature
+
+- **What failed.** IBIAS as I0/32 mirror units (the architecture's plan) spread from 30.9 nA (ss, −20 °C) to 87 nA (ff, 85 °C), against 29–75 nA and ±35 % of tt (design sweep of the settle bench at seven corner/temperature points).
+- **Cause.** I0 = Q·IS of the short-segment unit rises about 1.4 %/°C in this kit (IS ∝ T^1.4: the short-channel mobility barely falls with heat), not the T^−0.42 of the long-channel card.
+- **Fix.** IBIAS comes from MB, 19 segments of 0.35/4 µm in series with the gate on VR, into a PMOS diode (16 units) whose 4 + trim units deliver the output. VR tracks the NMOS threshold over the corners and a 4 µm segment at VGS = VR sits near its zero-temperature-coefficient point: 43.7–49.1 nA over all corners and temperatures (sign-off run). The buffer's tail stays on the core (VGP), where it is largest hot.
+
+## Line regulation 89 mV/V
+
+- **What failed.** VREF moved 21 mV over VDD 1.08–1.32 V at tt (line bench, first cut).
+- **Cause.** M1's drain was VGP (VDD − 0.34 V) while M2's was VGN (0.18 V): DIBL in M1 moved VX = Ut·ln P by 5 % over the range, and I0 ∝ VX².
+- **Fix.** MC1 cascodes M1 from the self-cascode's gate line VGC, so both pair drains sit low and fixed; P raised from 8 to 12 to restore VX (the drain-induced part of VX was gone). VR now moves 1.6 mV over the range; line_reg 9.1–11.5 mV/V with the buffer (sign-off run).
+
+## Start-up sense sink too strong
+
+- **What failed.** A sink on the self-cascode's gate line (0.59 V, strong inversion) drew 0.25–1 µA in a 10–40 µm long NMOS (design sweep), far above the sense current.
+- **Fix.** The core's port VGN is the weak-inversion pair's gate line (≈0.15–0.18 V); the sink is a 0.5/8 µm NMOS on it (I0/32 against the sense PMOS's I0/8).
+
+## Start-up during the supply ramp at ss, −20 °C
+
+- **What failed.** With EN tied high during a 100 µs VDD ramp, the core started 14 µs after the ramp's end (startup row 16.3 µs, sign-off run).
+- **Cause.** With no ENB reset, the sense node S floated and coupled up with VDD through the sense PMOS's drain junction and the inverter's PMOS gate, so the injector stayed off until leakage let S fall.
+- **Fix.** CS, a 50 fF MIM from S to VSS, holds S low while the supply rises: startup 0 µs at every corner and temperature (sign-off run).
+
+## Settling tail from the pair's gate load
+
+- **What failed.** With M1/M2 at 8/4 µm (P = 8) the first transient settled in 1.97 µs at tt, with a slow tail after an overshoot.
+- **Cause.** 288 µm² of gate on VGN, charged by M2's weak-inversion gm.
+- **Fix.** 4/2 µm gave 1.56 µs; after P = 12 and the cascode, 8/4 µm was taken back for VX matching (pair mismatch 2.1 mV of VREF instead of about 4), at 1.72 µs worst settle (sign-off run).
+
+## VREF mismatch 11–12 mV
+
+- **What failed.** vref_sigma 11.96 mV (50 seeds) against 12 (target 8).
+- **Cause.** Design sweep with the kit's per-instance mismatch switched off group by group (30 seeds each): the stacked units (M6, M7, M9) gave 8.6 mV, the PMOS mirrors 3.3, the pair 2.1, the buffer 1.8. Each 0.5/0.15 µm segment draws 14 mV of VT and 2 nm of length.
+- **Fix.** The unit became 28 segments of 1/0.15 µm (four times the area, same W/L): 6.0 mV (sign-off run, 50 seeds).
+
+## Power-down current 44.7 nA at ff, 85 °C
+
+- **What failed.** iddq_off (stretch, ≤ 20 nA) was 44.7 nA (sign-off run).
+- **Cause.** Measured per block (design sweep): an inverted thin-oxide NMOS gate tunnels about 3.8 nA/µm² at 1.32 V, 85 °C, and every ENB pull-down gate is inverted while disabled; an off lv NMOS leaks about 6 nA whatever its length from 0.3 to 1 µm (the long device has the low threshold in this kit), but only 0.5 nA at 0.15/0.13 µm; the start-up's ENI switch leaked 7 nA from the VGP pull-up.
+- **Fix.** Every power-down NMOS, the enable and trim inverters' NMOS and the start-up's switches are 0.15/0.13 µm (0.5/0.13 µm for the injector's switch), in stacked pairs: 11.5 nA (sign-off run).
+
+## Output buffer
+
+- **Plain five-transistor OTA, line 23–30 mV/V.** The kit's lv NMOS has an Early voltage of 1–4 V even at L = 10 µm, and the input device on the diode side follows VDD. Fix: each input device is a self-cascode (a 2/4 µm lower device under a 32/4 µm upper one on the same gate): 3.0–4.7 mV/V in the buffer's own harness.
+- **Tail m = 16 drew 1.64 µA at tt** (its VDS exceeds the diode's, DIBL adds 3 %): m = 15, 1.54 µA.
+- **Upper input device at W/L 16–24 left saturation at ff, 85 °C, VR = 0.5 V**: W/L 8 with L = 4 µm.
+- **A 16/8 µm PMOS mirror slowed settling** (1.7 pF on the mirror node): 8/4 µm kept.
+- **Off current through the mirror**: an ENI pull-up on the mirror gate halved the buffer's share (11.6 to 6.3 nA at ff, 85 °C).
+
+## Bench and measurement
+
+- **Mismatch runs stopped with "timestep too small" at the EN edge** in 2 of 50 samples (tran step 5 ns). Fix: 1 ns step in the mismatch deck; 50 of 50 ran since.
+- **The planted start-up fault gave no figure, so it caught nothing.** A dead core makes the settling finder raise (final value outside the window), which the sign-off counts as a run that could not measure, not as a failed row. Fix: the benches' post scripts pass `--dead-as-span`, so a dead edge reports its segment's length (a lower bound, 13.5–30 µs, above every limit) and counts in `dead_edges`; the library function still raises. The fault is now caught by spec:startup at every corner.
+
+## Drift attempts
+
+Attempts at lawmote:spec:drift with vref_typ and vref_corners held, each a run of the drift and settle benches at tt, ss and ff:
+
+1. X/Y = 2 (X = 1, Y = 1/2): drift 296 (tt), 281 (ss), 402 (ff) ppm/°C, ff −20 °C at 0.509 V.
+2. X/Y = 7/4: 232, 212, 349 ppm/°C, ff −20 °C at 0.501 V (the present design).
