@@ -17,9 +17,7 @@ TEMP    ?=
 VDD     ?=
 SAMPLES ?= 300
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-comma   := ,
-AT      := $(strip $(if $(TEMP),temp=$(TEMP)) $(if $(VDD),vdd=$(VDD)))
-ATARG   := $(if $(AT),--at $(subst $() ,$(comma),$(AT)))
+ATARG   := $(if $(TEMP),--at temp=$(TEMP)) $(if $(VDD),--at vdd=$(VDD))
 
 .PHONY: all bench mismatch test check venv layout extract model datasheet clean
 

@@ -19,6 +19,10 @@ XCW4  vr    0 cparasitic c=5f
 XCW5  vbn   0 cparasitic c=5f
 XCW6  vref  0 cparasitic c=10f
 XCW7  ibias 0 cparasitic c=5f
+XCW8  en    0 cparasitic c=10f
+XCW9  trim0 0 cparasitic c=10f
+XCW10 trim1 0 cparasitic c=10f
+XCW11 trim2 0 cparasitic c=10f
 VLOOP vfb vref DC 0 AC 1
 CL vref 0 2p
 VIB ibias 0 0.5

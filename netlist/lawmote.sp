@@ -17,4 +17,9 @@ XCW4  VR    VSS cparasitic c=5f
 XCW5  VBN   VSS cparasitic c=5f
 XCW6  VREF  VSS cparasitic c=10f
 XCW7  IBIAS VSS cparasitic c=5f
+* the input pins' wires to the enable buffer and the trim decode
+XCW8  EN    VSS cparasitic c=10f
+XCW9  TRIM0 VSS cparasitic c=10f
+XCW10 TRIM1 VSS cparasitic c=10f
+XCW11 TRIM2 VSS cparasitic c=10f
 .ends lawmote

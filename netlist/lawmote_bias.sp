@@ -3,7 +3,7 @@
 * IBIAS = 50 nA * (4 + code)/8, code = 4*TRIM2 + 2*TRIM1 + TRIM0; code 4 is nominal.
 * The bias is not a mirror of the core current: I0 = Q*IS rises about 1.4 %/C in this kit's
 * short-segment unit (x2.4 over -20..85 C with the corners), past the 35 % the bias row
-* allows. Instead MB, a long NMOS stack (19 x 0.35/4 um), has its gate on VR: VR tracks the
+* allows. Instead MB, a long NMOS stack (16 x 0.35/4 um), has its gate on VR: VR tracks the
 * NMOS threshold over the corners, and at VGS = VR a 4 um segment sits near its
 * zero-temperature-coefficient point, so ID(MB) stays within a few % over corners and
 * temperature. MB's ~100 nA feeds the PMOS diode MD (16 BU) on the line VGB; a bias unit
@@ -13,7 +13,7 @@
 * VGP instead, so the tail follows the core (largest when hot, where slewing is slowest).
 * Disabled: VR is pulled low (MB off), ENI pulls VGB to VDD, VGP is at VDD, ENB pulls VBN low.
 .subckt lawmote_bias VDD VSS ENI ENB VGP VR TRIM0 TRIM1 TRIM2 VBN IBIAS
-* MB: 19 segments of 0.35/4 um in series on VR, about 100 nA at tt (the count trims IBIAS to 50 nA)
+* MB: 16 segments of 0.35/4 um in series on VR, about 100 nA at tt (the count trims IBIAS to 50 nA)
 XMB1  VGB VR  b1  VSS sg13_lv_nmos w=0.35u l=4u ng=1 m=1
 XMB2  b1  VR  b2  VSS sg13_lv_nmos w=0.35u l=4u ng=1 m=1
 XMB3  b2  VR  b3  VSS sg13_lv_nmos w=0.35u l=4u ng=1 m=1
@@ -29,10 +29,7 @@ XMB12 b11 VR  b12 VSS sg13_lv_nmos w=0.35u l=4u ng=1 m=1
 XMB13 b12 VR  b13 VSS sg13_lv_nmos w=0.35u l=4u ng=1 m=1
 XMB14 b13 VR  b14 VSS sg13_lv_nmos w=0.35u l=4u ng=1 m=1
 XMB15 b14 VR  b15 VSS sg13_lv_nmos w=0.35u l=4u ng=1 m=1
-XMB16 b15 VR  b16 VSS sg13_lv_nmos w=0.35u l=4u ng=1 m=1
-XMB17 b16 VR  b17 VSS sg13_lv_nmos w=0.35u l=4u ng=1 m=1
-XMB18 b17 VR  b18 VSS sg13_lv_nmos w=0.35u l=4u ng=1 m=1
-XMB19 b18 VR  VSS VSS sg13_lv_nmos w=0.35u l=4u ng=1 m=1
+XMB16 b15 VR  VSS VSS sg13_lv_nmos w=0.35u l=4u ng=1 m=1
 * MD: PMOS diode of 16 BU; a BU carries 1/16 of MB's current
 XMD   VGB VGB VDD VDD sg13_lv_pmos w=0.75u l=3u ng=1 m=16
 * base: 4 BU, always delivered

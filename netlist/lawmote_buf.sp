@@ -1,12 +1,19 @@
 * lawmote_buf -- output buffer of the Lawmote voltage reference (IHP SG13G2)
 *
-* Unity-gain buffer: a five-transistor NMOS-input OTA whose two input
-* devices are self-cascoded (each input transistor is a long lower device
-* under a wide upper device on the same gate). The upper device holds the
-* lower one's drain still, so the supply-dependent drain swing of the
-* diode side no longer reaches the lower device: without it the halo
-* NMOS's DIBL gives about 25 mV/V of line sensitivity, with it about 4 mV/V.
-* The 2 pF load at VREF is the dominant pole; no compensation capacitor.
+* Unity-gain level-shifting buffer: a five-transistor NMOS-input OTA whose two input
+* devices are self-cascoded (each input transistor is a long lower device under a wide
+* upper device on the same gate). The upper device holds the lower one's drain still, so
+* the supply-dependent drain swing of the diode side no longer reaches the lower device:
+* without it the halo NMOS's DIBL gives about 25 mV/V of line sensitivity, with it about
+* 4 mV/V. The 2 pF load at VREF is the dominant pole; no compensation capacitor.
+*
+* Level shift: the inverting side's lower device is four 2/1 um segments in series, the
+* non-inverting side's one 2/4 um device: the same W/L and area, but the 1 um segments'
+* threshold lies about 43 mV higher (35 mV at ff, 52 mV at ss), nearly flat over
+* temperature (-16 uV/C at tt). At equal currents VREF = VR + dVT, so the output sits
+* 43 mV above VR: a second threshold term that lets VR run at the core's flat point
+* (about 0.535 V at tt) while VREF stays above 0.55 V at tt and 0.50 V at ff, -20 C.
+* First-order compensation of one threshold cannot do both (docs/design-notes.md).
 *
 * Ports
 *   VDD   supply, 1.08 to 1.32 V
@@ -15,7 +22,7 @@
 *   ENB   enable bar, low when on (gates the NMOS pull-down)
 *   VBN   tail bias: gate of the bias bank's diode sg13_lv_nmos w=1u l=4u
 *         (about 100 nA at tt 27 C); pulled to VSS by the bias bank when off
-*   VR    non-inverting input, the unbuffered reference (0.50 to 0.70 V);
+*   VR    non-inverting input, the unbuffered reference (0.47 to 0.60 V);
 *         sees gates only
 *   VFB   inverting input; the top cell ties it to VREF
 *   VREF  output, 2 pF load, no DC load
@@ -27,9 +34,13 @@
 .subckt lawmote_buf VDD VSS ENI ENB VBN VR VFB VREF
 * tail: 15x the w=1u l=4u bias diode, same geometry -> 1.54 uA, slews 2 pF at 0.77 V/us
 XMT   tail VBN  VSS  VSS sg13_lv_nmos w=1u l=4u ng=1 m=15
-* input pair, lower halves: W*L = 8 um2 -> sigma(VT) 1.4 mV each, moderate inversion (gm/Id ~16/V)
+* input pair, lower halves: W*L = 8 um2 -> sigma(VT) 1.4 mV each, moderate inversion (gm/Id ~16/V);
+* the VFB side as four 2/1 um segments in series: same W/L, threshold about 43 mV higher (the level shift)
 XM1B  x1   VR   tail VSS sg13_lv_nmos w=2u l=4u ng=1 m=1
-XM2B  x2   VFB  tail VSS sg13_lv_nmos w=2u l=4u ng=1 m=1
+XM2B1 x2   VFB  x2a  VSS sg13_lv_nmos w=2u l=1u ng=1 m=1
+XM2B2 x2a  VFB  x2b  VSS sg13_lv_nmos w=2u l=1u ng=1 m=1
+XM2B3 x2b  VFB  x2c  VSS sg13_lv_nmos w=2u l=1u ng=1 m=1
+XM2B4 x2c  VFB  tail VSS sg13_lv_nmos w=2u l=1u ng=1 m=1
 * input pair, upper halves: 16x the lower W/L -> lower drain held ~0.12 V, line ~4 mV/V; W/L 8 keeps Vds = Vgs saturated at ff 85 C, VR 0.5 V
 XM1T  g    VR   x1   VSS sg13_lv_nmos w=32u l=4u ng=8 m=1
 XM2T  VREF VFB  x2   VSS sg13_lv_nmos w=32u l=4u ng=8 m=1

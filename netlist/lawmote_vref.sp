@@ -2,14 +2,14 @@
 * stacked units, so M9 runs at IC9 = Q*X/Y whatever the temperature and
 *   VR = VT0 + 2n*Ut*sqrt(Q*X/Y)   (thesis, section 2.1.1, eq. 2.38)
 * Ports: VDD VSS ENB VGP VR
-* X = 7/8 (7 PU against the 8 PU of the core's diode), Y = 1/2 (two units in series).
-* The first-order flat point of this unit lies near 0.535 V at tt and 0.48 V at ff,
-* below the 0.55 V (tt) and 0.50 V (ff, -20 C) that the VREF rows ask, so VR sits
-* above it, at a small positive slope: X/Y = 7/4 is the lowest ratio that keeps ff at
-* -20 C above 0.50 V (docs/design-notes.md, "VREF level against drift").
+* X = 5/8 (5 PU against the 8 PU of the core's diode), Y = 1/2 (two units in series):
+* IC9 = Q*X/Y puts VR at the unit's first-order flat point, about 0.535 V at tt and
+* 0.48 V at ff, where its drift is least. The flat point of one threshold lies below the
+* VREF rows' 0.55 V (tt) and 0.50 V (ff, -20 C); the buffer adds the rest as a threshold
+* difference (lawmote_buf.sp, docs/design-notes.md "VREF level against drift").
 .subckt lawmote_vref VDD VSS ENB VGP VR
-* X mirror: 7 PU on VGP, I = X*I0 = 180 nA at tt
-XM8  VR  VGP VDD VDD sg13_lv_pmos w=0.75u l=3u ng=1 m=7
+* X mirror: 5 PU on VGP, I = X*I0 = 125 nA at tt
+XM8  VR  VGP VDD VDD sg13_lv_pmos w=0.75u l=3u ng=1 m=5
 * M9: Y = 1/2, two stacked units in series, diode-connected
 XM9A VR  VR  n9  VSS lawmote_nunit
 XM9B n9  VR  VSS VSS lawmote_nunit

@@ -2,11 +2,11 @@
 
 Each design failure met, its cause and its fix. Figures are from ngspice on the schematic (first-cut transistors) at the corners named; "design sweep" means a scratch deck run while designing (not a committed bench), "sign-off run" means `signoff run signoff/lawmote.toml` or `signoff sim` on the committed benches.
 
-## VREF level against drift (open: lawmote:spec:drift)
+## VREF level against drift
 
 - **What failed.** The architecture expected a short-segment stacked unit to put the compensated VREF near 0.6 V. Design sweeps of the whole core (tt, then ss and ff) over segment lengths 0.13–1 µm and widths 0.15–1 µm put the first-order flat point (zero end-to-end slope over −20..85 °C) at 0.485 V (1 µm and 0.3 µm segments) to 0.53–0.545 V (0.13–0.15 µm segments) at tt, and about 60 mV lower at ff. A PMOS stack (flipped core) flattens near 0.51–0.535 V, no higher.
-- **Cause.** A first-order compensated VREF extrapolates to the unit's threshold at 0 K, VT0(T0) + |dVT0/dT|·T0, whatever the PTAT terms: here about 0.54 V at tt. vref_typ asks ≥ 0.55 V at tt and vref_corners ≥ 0.50 V at ff, −20 °C, so VR must sit above the flat point, at a positive slope of roughly 8–10 ppm/°C per mV.
-- **Fix so far.** Segment 0.15 µm (shortest not at the minimum), X/Y = 7/4: tt 0.563 V, ff −20 °C 0.501 V; drift 232 (tt), 212 (ss), 349 (ff) ppm/°C (sign-off run). X/Y = 6/4 meets drift at every corner (149/151/232, design sweep) but puts ff at 0.490 V and tt at 0.552 V. The two rows cannot both hold with a first-order cancellation of one threshold; the ΔVT or curvature branch the specification plans ("a curvature-correction branch ... follows later") is the way out. Attempts are recorded below under "Drift attempts".
+- **Cause.** A first-order compensated VREF extrapolates to the unit's threshold at 0 K, VT0(T0) + |dVT0/dT|·T0, whatever the PTAT terms: here about 0.54 V at tt. vref_typ asks ≥ 0.55 V at tt and vref_corners ≥ 0.50 V at ff, −20 °C, so with one threshold VR must sit above the flat point, at a positive slope of roughly 8–10 ppm/°C per mV, and drift at ff and vref_corners at ff could not both hold (attempts 1 and 2 below).
+- **Fix.** A second threshold term, in the buffer: its inverting input's lower device is four 2/1 µm segments in series, its non-inverting one a single 2/4 µm device, same W/L and area. The 1 µm segments' threshold lies 43 mV higher at tt (52 at ss, 35 at ff) and moves only −16 µV/°C (design sweep of VGS at 0.77 µA, −20..85 °C), so VREF = VR + 43 mV. VR now runs at the flat point (X/Y = 5/4): drift 43 (tt) to 127 (ff) ppm/°C, VREF 0.579 V at tt and 0.513–0.644 V over the corners (sign-off run, attempt 3).
 
 ## Bias output spread over temperature
 
@@ -59,12 +59,13 @@ Each design failure met, its cause and its fix. Figures are from ngspice on the 
 
 ## Bench and measurement
 
-- **Mismatch runs stopped with "timestep too small" at the EN edge** in 2 of 50 samples (tran step 5 ns). Fix: 1 ns step in the mismatch deck; 50 of 50 ran since.
+- **Runs stopped with "timestep too small" at the EN edge** (node "en"): 2 of 50 mismatch samples with a 5 ns step, later the trim bench at tt. Cause: EN (and the TRIM pins) had only the 1 kohm source and a few fF of small gates, a node with a 1 ps time constant. Fix: the 1 ns step in the mismatch deck, and the pins' own wires as the kit's cparasitic (10 fF on EN and on each TRIM pin, in the top cell, like the other inter-block nets).
 - **The planted start-up fault gave no figure, so it caught nothing.** A dead core makes the settling finder raise (final value outside the window), which the sign-off counts as a run that could not measure, not as a failed row. Fix: the benches' post scripts pass `--dead-as-span`, so a dead edge reports its segment's length (a lower bound, 13.5–30 µs, above every limit) and counts in `dead_edges`; the library function still raises. The fault is now caught by spec:startup at every corner.
 
 ## Drift attempts
 
-Attempts at lawmote:spec:drift with vref_typ and vref_corners held, each a run of the drift and settle benches at tt, ss and ff:
+Attempts at lawmote:spec:drift with vref_typ and vref_corners held, each at tt, ss and ff:
 
-1. X/Y = 2 (X = 1, Y = 1/2): drift 296 (tt), 281 (ss), 402 (ff) ppm/°C, ff −20 °C at 0.509 V.
-2. X/Y = 7/4: 232, 212, 349 ppm/°C, ff −20 °C at 0.501 V (the present design).
+1. X/Y = 2 (X = 1, Y = 1/2), unity buffer: drift 296 (tt), 281 (ss), 402 (ff) ppm/°C, ff −20 °C at 0.509 V (design sweep of the drift deck).
+2. X/Y = 7/4, unity buffer: 232, 212, 349 ppm/°C, ff −20 °C at 0.501 V (sign-off run). X/Y = 6/4 met drift (149, 151, 232) but put ff at 0.490 V and tt at 0.552 V (design sweep).
+3. X/Y = 5/4 with the threshold-difference buffer: 43 (tt), 127 (ff) ppm/°C, every VREF row met (sign-off run). Met.

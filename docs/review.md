@@ -4,7 +4,7 @@ One line for each finding of the design review of the plan (R1–R12), with the 
 
 | id | finding | test or run that shows it | result |
 |---|---|---|---|
-| R1 | VREF level needs the stacked short-segment unit | rows vref_typ and vref_corners (settle bench, every corner and temperature); the model's extraction of the unit is not built yet | vref_typ 0.563 V at tt, vref_corners 0.501–0.625 V: met on the schematic. The flat point of the unit lies below 0.55 V, so drift is still open (docs/design-notes.md) |
+| R1 | VREF level needs the stacked short-segment unit | rows vref_typ and vref_corners (settle bench, every corner and temperature); the model's extraction of the unit is not built yet | vref_typ 0.579 V at tt, vref_corners 0.513–0.644 V, drift 43–127 ppm/°C: met on the schematic. The unit's own flat point lies below 0.55 V; the buffer's threshold-difference input pair adds 43 mV (docs/design-notes.md, "VREF level against drift") |
 | R2 | the start-up figure must never be negative | `tests/test_measure.py::test_settled_at_the_edge_gives_zero` (already in band at the edge gives 0) | passes; the startup row gives 0 µs at every corner on the healthy circuit |
 | R3 | the buffer's loop must be openable | `lawmote_buf` has the port VFB, `lawmote` ties it to VREF; bench `stability` opens it with VLOOP in series | phase_margin 84.7–85.9° at tt, ss, ff: met |
 | R4 | power-down polarity | every PMOS pull-up takes ENI, every NMOS pull-down ENB (netlists); settle bench prints idd_off_na before the first edge | iddq_off 11.5 nA at ff, 85 °C (stretch ≤ 20): met; VREF ≤ 7 µV while off and 0.45 µs into the drop-out at every point (settle.raw of the sign-off run) |
