@@ -5,6 +5,7 @@
 #   make test                      the measurement code's tests
 #   make check                     what CI runs: tests, signoff run on every configuration, pending list
 SHELL   := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 PYTHON  ?= python3
 VENV    := $(CURDIR)/.venv
 export PATH := $(VENV)/bin:$(PATH)
@@ -38,7 +39,8 @@ mismatch: venv
 	signoff sim signoff/lawmote.toml mismatch --corner tt --samples $(SAMPLES) | tee build/mismatch-$(SAMPLES).txt
 
 test: venv
-	$(VENV)/bin/python -m pytest -q tests
+	mkdir -p build
+	$(VENV)/bin/python -m pytest -q tests 2>&1 | tee build/pytest.log
 
 check: test
 	@set -e; for config in $(CONFIGS); do \

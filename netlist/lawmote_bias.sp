@@ -6,14 +6,14 @@
 * allows. Instead MB, a long NMOS stack (16 x 0.35/4 um), has its gate on VR: VR tracks the
 * NMOS threshold over the corners, and at VGS = VR a 4 um segment sits near its
 * zero-temperature-coefficient point, so ID(MB) stays within a few % over corners and
-* temperature. MB's ~100 nA feeds the PMOS diode MD (16 BU) on the line VGB; a bias unit
+* temperature. MB's 96 nA (tt) feeds the PMOS diode MD (16 BU) on the line VGB; a bias unit
 * BU (w=0.75u l=3u, about 6.3 nA) is one eighth of 50 nA.
 * The base of four units is always on; TRIM0, TRIM1, TRIM2 switch 1, 2 and 4 more units
 * in through PMOS switches. VBN, the NMOS diode that biases the buffer's tail, is fed from
 * VGP instead, so the tail follows the core (largest when hot, where slewing is slowest).
 * Disabled: VR is pulled low (MB off), ENI pulls VGB to VDD, VGP is at VDD, ENB pulls VBN low.
 .subckt lawmote_bias VDD VSS ENI ENB VGP VR TRIM0 TRIM1 TRIM2 VBN IBIAS
-* MB: 16 segments of 0.35/4 um in series on VR, about 100 nA at tt (the count trims IBIAS to 50 nA)
+* MB: 16 segments of 0.35/4 um in series on VR, 96 nA at tt (the count trims IBIAS to 50 nA)
 XMB1  VGB VR  b1  VSS sg13_lv_nmos w=0.35u l=4u ng=1 m=1
 XMB2  b1  VR  b2  VSS sg13_lv_nmos w=0.35u l=4u ng=1 m=1
 XMB3  b2  VR  b3  VSS sg13_lv_nmos w=0.35u l=4u ng=1 m=1
@@ -55,7 +55,7 @@ XI2PA TB2 TRIM2 i2p VDD sg13_lv_pmos w=0.3u  l=1u   ng=1 m=1
 XI2PB i2p TRIM2 VDD VDD sg13_lv_pmos w=0.3u  l=1u   ng=1 m=1
 XI2NA TB2 TRIM2 i2n VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 XI2NB i2n TRIM2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-* buffer bias: 4 PU on VGP (I0/2 = 100 nA) into the NMOS diode; the buffer's tail mirrors it
+* buffer bias: 4 PU on VGP (I0/2 = 115 nA at tt) into the NMOS diode; the buffer's tail mirrors it
 XMF   VBN VGP VDD VDD sg13_lv_pmos w=0.75u l=3u ng=1 m=4
 XMBN  VBN VBN VSS VSS sg13_lv_nmos w=1u l=4u ng=1 m=1
 * power-down: VGB to VDD while ENI is low, VBN to VSS while ENB is high; stacked pairs, the

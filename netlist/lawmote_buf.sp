@@ -21,14 +21,15 @@
 *   ENI   enable, high when on (gates the PMOS pull-up)
 *   ENB   enable bar, low when on (gates the NMOS pull-down)
 *   VBN   tail bias: gate of the bias bank's diode sg13_lv_nmos w=1u l=4u
-*         (about 100 nA at tt 27 C); pulled to VSS by the bias bank when off
+*         (I0/2, about 115 nA at tt 27 C); pulled to VSS by the bias bank when off
 *   VR    non-inverting input, the unbuffered reference (0.47 to 0.60 V);
 *         sees gates only
 *   VFB   inverting input; the top cell ties it to VREF
 *   VREF  output, 2 pF load, no DC load
 *
-* Tail current: 15 x the bias diode current (1.54 uA at tt 27 C with
-* 100 nA, 1.18 uA with 77 nA). Off state: VBN low stops the tail, ENI low
+* Tail current: 15 x the bias diode current (1.54 uA with 100 nA, 1.18 uA
+* with 77 nA; in the chip the diode carries I0/2, 115 nA at tt, 27 C: 1.72 uA).
+* Off state: VBN low stops the tail, ENI low
 * pulls the mirror gate to VDD so M4 is off, ENB high holds VREF at VSS.
 
 .subckt lawmote_buf VDD VSS ENI ENB VBN VR VFB VREF

@@ -1,4 +1,4 @@
-* lawmote_core: self-biased specific-current generator, I0 = Q*IS7 (about 200 nA at tt, 27 C)
+* lawmote_core: self-biased specific-current generator, I0 = Q*IS7 (229 nA at tt, 27 C)
 * Ports: VDD VSS ENI ENB VGP VGN
 *   VGP  PMOS gate line (diode M3); every mirror of the reference hangs on it
 *   VGN  NMOS gate line of the weak-inversion pair (diode M2); the start-up senses on it
@@ -10,7 +10,7 @@
 *   Q = [ln P/(2(M+1)) * (sqrt(M/N) + sqrt(M/N + M + 1))]^2,  here P = 12, M = 1, N = 1.
 * MC1 cascodes M1 from the self-cascode's gate line VGC, so M1 and M2 both sit at a low,
 * fixed drain voltage: without it M1's drain follows VDD and DIBL moves VX (89 mV/V line).
-* PMOS unit PU: w=0.75u l=3u (W/L = 1/4), I0/8 = 25 nA each at tt: moderate inversion,
+* PMOS unit PU: w=0.75u l=3u (W/L = 1/4), I0/8 = 29 nA each at tt: moderate inversion,
 * 2.25 um2 a unit (sigma VT 1.5 mV) and a small load on VGP.
 * Power-down: ENI (low when off) pulls VGP to VDD through PMOS; ENB (high when off)
 * pulls VGN and VGC to VSS through NMOS. Off devices are stacked pairs for leakage.
@@ -19,8 +19,8 @@
 XM3  VGP  VGP VDD VDD sg13_lv_pmos w=0.75u l=3u ng=1 m=8
 XM4  VGN  VGP VDD VDD sg13_lv_pmos w=0.75u l=3u ng=1 m=8
 XM5  VGC  VGP VDD VDD sg13_lv_pmos w=0.75u l=3u ng=1 m=8
-* weak-inversion pair: W/L = 2 at 200 nA keeps IC near 0.15; 8 um2 a unit keeps VGN's load
-* (and so the settling tail) small; P = 12 sets VX = 75 mV at tt
+* weak-inversion pair: W/L = 2 at 230 nA keeps IC low (weak inversion); 32 um2 a unit for VX matching
+* (VGN's 416 um2 of gate is the core's slowest node); P = 12 sets VX near 75 mV at tt, 27 C
 XM2  VGN  VGN  VSS VSS sg13_lv_nmos w=8u l=4u ng=1 m=1
 XM1  D1   VGN  VX   VSS sg13_lv_nmos w=8u l=4u ng=1 m=12
 * cascode: gate on VGC (about 0.6 V) holds D1 near 0.35 V, above M1's 0.1 V saturation need

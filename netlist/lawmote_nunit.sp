@@ -3,7 +3,7 @@
 * A series stack of 28 short segments sharing one gate. The segment length (0.15 um,
 * above the 0.13 um minimum) keeps the raised short-channel VT0 that lifts VREF towards
 * 0.6 V (the flat point of a 1 um segment lies near 0.45 V); the width over the count,
-* W/L_eff = 1/4.2, sets the unit's specific current so that I0 = Q*IS7 is about 200 nA at tt.
+* W/L_eff = 1/4.2, sets the unit's specific current so that I0 = Q*IS7 is about 230 nA at tt.
 * Each segment is its own instance line, so its threshold and length draws average over
 * the stack: 28 segments of 1 x 0.15 um give a unit about 3.5 mV sigma (0.5 um wide, 14
 * segments gave twice that and VREF sigma above 11 mV).

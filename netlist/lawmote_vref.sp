@@ -8,7 +8,7 @@
 * VREF rows' 0.55 V (tt) and 0.50 V (ff, -20 C); the buffer adds the rest as a threshold
 * difference (lawmote_buf.sp, docs/design-notes.md "VREF level against drift").
 .subckt lawmote_vref VDD VSS ENB VGP VR
-* X mirror: 5 PU on VGP, I = X*I0 = 125 nA at tt
+* X mirror: 5 PU on VGP, I = X*I0 = 145 nA at tt
 XM8  VR  VGP VDD VDD sg13_lv_pmos w=0.75u l=3u ng=1 m=5
 * M9: Y = 1/2, two stacked units in series, diode-connected
 XM9A VR  VR  n9  VSS lawmote_nunit

@@ -2,6 +2,16 @@
 
 Each design failure met, its cause and its fix. Figures are from ngspice on the schematic (first-cut transistors) at the corners named; "design sweep" means a scratch deck run while designing (not a committed bench), "sign-off run" means `signoff run signoff/lawmote.toml` or `signoff sim` on the committed benches.
 
+## Departures from the architecture
+
+- **VGN** (core and start-up port) is the weak-inversion pair's gate line (diode M2); the self-cascode's own gate line, VGC, stays inside the core. The start-up's sink needs a weak-inversion line (below, "Start-up sense sink too strong").
+- **MC1**, an NMOS cascode on M1 biased from VGC, and P = 12 instead of 8 ("Line regulation").
+- **lawmote_bias** takes VR as an extra port: IBIAS comes from a long NMOS on VR through its own PMOS diode (VGB), not from I0/32 units on VGP ("Bias output spread"). The buffer's bias diode VBN is still fed from VGP.
+- **lawmote_buf** is a five-transistor OTA whose input devices are self-cascoded, and whose input pair differs in segment length, so that it adds a 43 mV threshold difference ("VREF level against drift"). VR is then 0.535 V at tt, not 0.6 V; VREF is 0.579 V.
+- **X = 5/8, Y = 1/2**, not X ≈ 2: IC9 is set for VR's flat point.
+- **CS**, a 50 fF cap_cmim in the start-up, arms it during a supply ramp ("Start-up during the supply ramp").
+- **Pin wire loads**: the kit's cparasitic on EN and the TRIM pins too (10 fF each), besides the inter-block nets.
+
 ## VREF level against drift
 
 - **What failed.** The architecture expected a short-segment stacked unit to put the compensated VREF near 0.6 V. Design sweeps of the whole core (tt, then ss and ff) over segment lengths 0.13–1 µm and widths 0.15–1 µm put the first-order flat point (zero end-to-end slope over −20..85 °C) at 0.485 V (1 µm and 0.3 µm segments) to 0.53–0.545 V (0.13–0.15 µm segments) at tt, and about 60 mV lower at ff. A PMOS stack (flipped core) flattens near 0.51–0.535 V, no higher.
@@ -12,13 +22,13 @@ Each design failure met, its cause and its fix. Figures are from ngspice on the 
 
 - **What failed.** IBIAS as I0/32 mirror units (the architecture's plan) spread from 30.9 nA (ss, −20 °C) to 87 nA (ff, 85 °C), against 29–75 nA and ±35 % of tt (design sweep of the settle bench at seven corner/temperature points).
 - **Cause.** I0 = Q·IS of the short-segment unit rises about 1.4 %/°C in this kit (IS ∝ T^1.4: the short-channel mobility barely falls with heat), not the T^−0.42 of the long-channel card.
-- **Fix.** IBIAS comes from MB, 19 segments of 0.35/4 µm in series with the gate on VR, into a PMOS diode (16 units) whose 4 + trim units deliver the output. VR tracks the NMOS threshold over the corners and a 4 µm segment at VGS = VR sits near its zero-temperature-coefficient point: 43.7–49.1 nA over all corners and temperatures (sign-off run). The buffer's tail stays on the core (VGP), where it is largest hot.
+- **Fix.** IBIAS comes from MB, a stack of 0.35/4 µm segments in series with the gate on VR, into a PMOS diode (16 units) whose 4 + trim units deliver the output. VR tracks the NMOS threshold over the corners and a 4 µm segment at VGS = VR sits near its zero-temperature-coefficient point: 43.7–49.1 nA over all corners and temperatures with 19 segments and VR at 0.563 V; 44.7–50.8 nA with 16 segments once VR moved to 0.535 V (sign-off runs). The buffer's tail stays on the core (VGP), where it is largest hot.
 
 ## Line regulation 89 mV/V
 
 - **What failed.** VREF moved 21 mV over VDD 1.08–1.32 V at tt (line bench, first cut).
 - **Cause.** M1's drain was VGP (VDD − 0.34 V) while M2's was VGN (0.18 V): DIBL in M1 moved VX = Ut·ln P by 5 % over the range, and I0 ∝ VX².
-- **Fix.** MC1 cascodes M1 from the self-cascode's gate line VGC, so both pair drains sit low and fixed; P raised from 8 to 12 to restore VX (the drain-induced part of VX was gone). VR now moves 1.6 mV over the range; line_reg 9.1–11.5 mV/V with the buffer (sign-off run).
+- **Fix.** MC1 cascodes M1 from the self-cascode's gate line VGC, so both pair drains sit low and fixed; P raised from 8 to 12 to restore VX (the drain-induced part of VX was gone). VR now moves 1.6 mV over the range; line_reg 8.5–10.5 mV/V with the buffer (sign-off run).
 
 ## Start-up sense sink too strong
 
@@ -35,19 +45,19 @@ Each design failure met, its cause and its fix. Figures are from ngspice on the 
 
 - **What failed.** With M1/M2 at 8/4 µm (P = 8) the first transient settled in 1.97 µs at tt, with a slow tail after an overshoot.
 - **Cause.** 288 µm² of gate on VGN, charged by M2's weak-inversion gm.
-- **Fix.** 4/2 µm gave 1.56 µs; after P = 12 and the cascode, 8/4 µm was taken back for VX matching (pair mismatch 2.1 mV of VREF instead of about 4), at 1.72 µs worst settle (sign-off run).
+- **Fix.** 4/2 µm gave 1.56 µs; after P = 12 and the cascode, 8/4 µm was taken back for VX matching (pair mismatch 2.1 mV of VREF instead of about 4), at 1.70 µs worst settle (sign-off run).
 
 ## VREF mismatch 11–12 mV
 
 - **What failed.** vref_sigma 11.96 mV (50 seeds) against 12 (target 8).
 - **Cause.** Design sweep with the kit's per-instance mismatch switched off group by group (30 seeds each): the stacked units (M6, M7, M9) gave 8.6 mV, the PMOS mirrors 3.3, the pair 2.1, the buffer 1.8. Each 0.5/0.15 µm segment draws 14 mV of VT and 2 nm of length.
-- **Fix.** The unit became 28 segments of 1/0.15 µm (four times the area, same W/L): 6.0 mV (sign-off run, 50 seeds).
+- **Fix.** The unit became 28 segments of 1/0.15 µm (four times the area, same W/L): 6.0 mV (sign-off run, 50 seeds); with the present buffer 5.0 mV (50 seeds) and 6.45 mV (300 seeds, docs/mismatch.md).
 
 ## Power-down current 44.7 nA at ff, 85 °C
 
 - **What failed.** iddq_off (stretch, ≤ 20 nA) was 44.7 nA (sign-off run).
 - **Cause.** Measured per block (design sweep): an inverted thin-oxide NMOS gate tunnels about 3.8 nA/µm² at 1.32 V, 85 °C, and every ENB pull-down gate is inverted while disabled; an off lv NMOS leaks about 6 nA whatever its length from 0.3 to 1 µm (the long device has the low threshold in this kit), but only 0.5 nA at 0.15/0.13 µm; the start-up's ENI switch leaked 7 nA from the VGP pull-up.
-- **Fix.** Every power-down NMOS, the enable and trim inverters' NMOS and the start-up's switches are 0.15/0.13 µm (0.5/0.13 µm for the injector's switch), in stacked pairs: 11.5 nA (sign-off run).
+- **Fix.** Every power-down NMOS, the enable and trim inverters' NMOS and the start-up's switches are 0.15/0.13 µm (0.5/0.13 µm for the injector's switch), in stacked pairs: 11.4 nA (sign-off run).
 
 ## Output buffer
 
@@ -61,6 +71,7 @@ Each design failure met, its cause and its fix. Figures are from ngspice on the 
 
 - **Runs stopped with "timestep too small" at the EN edge** (node "en"): 2 of 50 mismatch samples with a 5 ns step, later the trim bench at tt. Cause: EN (and the TRIM pins) had only the 1 kohm source and a few fF of small gates, a node with a 1 ps time constant. Fix: the 1 ns step in the mismatch deck, and the pins' own wires as the kit's cparasitic (10 fF on EN and on each TRIM pin, in the top cell, like the other inter-block nets).
 - **The planted start-up fault gave no figure, so it caught nothing.** A dead core makes the settling finder raise (final value outside the window), which the sign-off counts as a run that could not measure, not as a failed row. Fix: the benches' post scripts pass `--dead-as-span`, so a dead edge reports its segment's length (a lower bound, 13.5–30 µs, above every limit) and counts in `dead_edges`; the library function still raises. The fault is now caught by spec:startup at every corner.
+- **DC operating points need ngspice's fallbacks** (open, a note of the sign-off, not a failed row). The drift, line and stability decks' operating points do not converge by plain Newton iteration from the nodesets given (also with the core alone and 2000 iterations, design sweep): ngspice reaches them by source stepping or, at ss, its transient fallback. The sign-off notes this on those benches. The project rows drift_alive, line_alive and stability_alive (IBIAS ≥ 29 nA over each sweep) show that every such operating point is the running one, not the zero-current state.
 
 ## Drift attempts
 

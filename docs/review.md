@@ -14,5 +14,5 @@ One line for each finding of the design review of the plan (R1–R12), with the 
 | R8 | re-enable after a short drop-out must start armed | settle bench: second EN edge after a 0.5 µs drop-out; t_reenable_us at every corner and temperature | re-enable settles within 0.01 µs of the cold edge at every point (settle row 1.29–1.72 µs): met |
 | R9 | the X-mirror fault must be planted where it is simulated | not built: waits for the model and the drawn lawmote_ref (signoff/pending: fault/mirror_x) | pending |
 | R10 | settling budget: I0 ≈ 200 nA, tail ≥ 1.15 µA at ss, 85 °C | settle row at every corner and temperature; idd row | settle ≤ 1.72 µs, idd 2.85 µA at tt: met |
-| R11 | mismatch split | vref_sigma row (50 seeds in the sign-off); `make mismatch` runs 300 | 6.0 mV (50 seeds): met. The 300-seed run is recorded in docs/mismatch.md |
+| R11 | mismatch split | vref_sigma row (50 seeds in the sign-off); `make mismatch` runs 300 | 5.0 mV (50 seeds, sign-off run) and 6.45 mV (300 seeds, `make mismatch`, docs/mismatch.md): met |
 | R12 | 27 °C must be a drift sweep point | `tests/test_measure.py::test_drift_sweep_checks` (a sweep without 27 °C, or without an end, raises); drift bench in 1 °C steps | passes |
