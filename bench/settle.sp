@@ -2,7 +2,10 @@
 * EN low from t = 0 (off state), rising at 2 us; low again at 16 us for 0.5 us and rising
 * again at 16.5 us (a drop-out); run to 30 us. EN through 1 kohm with 1 ns edges, TRIM at
 * code 4 through 1 kohm, VREF loaded with 2 pF, IBIAS held at 0.5 V by VIB.
-* The settling finder (lawmote.measure, run as the bench's post script) reads settle.raw.
+* The settling finder (lawmote.measure, run as the bench's post script) reads settle.raw and
+* prints the settling times, overshoot_pct (largest excursion above the final value after
+* either edge, in %) and q_wake_pc (charge drawn from VDD over the 3 us after the cold edge,
+* the delivered bias included, in pC).
 .include ../netlist/lawmote_ref.sp
 .include ../netlist/lawmote.sp
 VDD vdd 0 {vdd}
@@ -27,6 +30,6 @@ let ibias_na = ib*1e9
 let idd_ua = -idd*1e6 - ib*1e6
 let idd_off_na = -idd_off*1e9
 print vref_v ibias_na idd_ua idd_off_na
-write settle.raw v(vref)
+write settle.raw v(vref) i(vdd)
 .endc
 .end

@@ -5,12 +5,15 @@ non-zero with a message on stderr when a figure cannot be measured::
 
     python -m lawmote.measure settle RAW --trace v(vref) --edges 2e-6:16e-6 16.5e-6:30e-6
         --window 0.45 0.75 [--band 0.01] [--names t_cold_us t_reenable_us] [--plot P]
+        [--dead-as-span] [--overshoot] [--supply i(vdd) [--wake 3e-6]]
     python -m lawmote.measure drift RAW --trace v(vref)
         [--t-ref 27] [--t-lo -20] [--t-hi 85] [--axis temp-sweep] [--plot P]
 
 settle prints one settling time per edge (``t_1_us``, ``t_2_us``, ... or the
 given names) and ``t_settle_us``, the largest, all in microseconds, and
-``dead_edges``. Without --dead-as-span a dead or stuck output (final value
+``dead_edges``; with --overshoot also ``overshoot_pct`` (the largest excursion
+above the final value after any live edge), and with --supply i(vdd) also
+``q_wake_pc`` (the supply charge over the first 3 us after the first edge). Without --dead-as-span a dead or stuck output (final value
 outside the window) gives no figure and a non-zero exit; with it, that edge's
 figure is its segment's length, a lower bound, and dead_edges counts it. drift prints
 ``ppm_per_c``, ``vref_v`` and ``slope_ppm_per_c``.
@@ -77,6 +80,48 @@ def settling_time(t, v, t_edge, window, band=0.01, final=None, t_end=None):
     level = final + math.copysign(tol, vs[k] - final)
     t_exit = ts[k] + (level - vs[k]) * (ts[k + 1] - ts[k]) / (vs[k + 1] - vs[k])
     return max(0.0, float(t_exit - t_edge))
+
+
+def overshoot_pct(t, v, t_edge, window, t_end=None):
+    """Largest excursion of v above its final value after the edge, in % of the final value.
+
+    The segment and its final value (v at t_end, the last sample by default) are the
+    settling finder's: (max(v) - final) / final * 100 over t_edge <= t <= t_end, and 0 when
+    v approaches from below and never passes the final value (never negative). Raises as
+    settling_time does: OutsideWindow when the final value lies outside window, ValueError
+    on a segment with fewer than two samples, a non-increasing or non-finite input.
+    """
+    t, v = _pair(t, v)
+    if np.any(np.diff(t) <= 0):
+        raise ValueError("time is not strictly increasing")
+    lo, hi = window
+    if not 0 < lo < hi:
+        raise ValueError(f"window {window} is not (lo, hi) with 0 < lo < hi")
+    t_end = t[-1] if t_end is None else t_end
+    if t_end < t_edge or t_end > t[-1] + 1e-9 * abs(t_end):
+        raise ValueError(f"segment {t_edge:g} to {t_end:g} is not within the data (ends at {t[-1]:g})")
+    seg = (t >= t_edge) & (t <= t_end)
+    if np.count_nonzero(seg) < 2:
+        raise ValueError(f"fewer than two samples from {t_edge:g} to {t_end:g}")
+    vs = v[seg]
+    final = float(vs[-1])
+    if not lo <= final <= hi:
+        raise OutsideWindow(f"final value {final:.6g} outside window [{lo:g}, {hi:g}]: dead or stuck output")
+    return max(0.0, float((vs.max() - final) / final * 100.0))
+
+
+def charge(t, i, t0, t1):
+    """Charge of the current i from t0 to t1 (trapezoids, the ends interpolated), in the
+    unit of i times the unit of t. Raises ValueError when [t0, t1] is not within the data."""
+    t, i = _pair(t, i)
+    if np.any(np.diff(t) <= 0):
+        raise ValueError("time is not strictly increasing")
+    if not t[0] <= t0 < t1 <= t[-1] + 1e-9 * abs(t1):
+        raise ValueError(f"interval {t0:g} to {t1:g} is not within the data ({t[0]:g} to {t[-1]:g})")
+    inner = (t > t0) & (t < t1)
+    ts = np.concatenate(([t0], t[inner], [t1]))
+    vs = np.concatenate(([np.interp(t0, t, i)], i[inner], [np.interp(t1, t, i)]))
+    return float(np.sum((vs[1:] + vs[:-1]) * np.diff(ts)) / 2.0)
 
 
 def drift_ppm_per_c(temp, v, t_ref=27.0, t_lo=-20.0, t_hi=85.0):
@@ -180,14 +225,16 @@ def _settle(args):
     names = args.names or [f"t_{i}_us" for i in range(1, len(args.edges) + 1)]
     if len(names) != len(args.edges):
         raise ValueError(f"{len(names)} names for {len(args.edges)} edges")
-    data = raw.read(args.raw, [args.trace], plot=args.plot)
+    traces = [args.trace] + ([args.supply] if args.supply else [])
+    data = raw.read(args.raw, traces, plot=args.plot)
     if "time" not in data:
         raise ValueError(f"{args.raw}: not a transient plot (no time axis)")
     t, v = data["time"], data[args.trace.strip().lower()]
-    figures, dead = [], 0
+    figures, dead, overshoots = [], 0, []
     for name, (start, end) in zip(names, args.edges):
         try:
             figures.append((name, 1e6 * settling_time(t, v, start, tuple(args.window), args.band, t_end=end)))
+            overshoots.append(overshoot_pct(t, v, start, tuple(args.window), t_end=end))
         except OutsideWindow as err:
             if not args.dead_as_span:
                 raise
@@ -196,7 +243,16 @@ def _settle(args):
                   file=sys.stderr)
             figures.append((name, 1e6 * (end - start)))
             dead += 1
-    return figures + [("t_settle_us", max(x for _, x in figures)), ("dead_edges", dead)]
+    figures += [("t_settle_us", max(x for _, x in figures)), ("dead_edges", dead)]
+    if args.overshoot and overshoots:
+        # a dead edge has no final value to overshoot; dead_edges already fails it
+        figures.append(("overshoot_pct", max(overshoots)))
+    if args.supply:
+        # charge drawn from the supply source (ngspice gives its current negative when it delivers)
+        start = args.edges[0][0]
+        q = -charge(t, data[args.supply.strip().lower()], start, start + args.wake)
+        figures.append(("q_wake_pc", 1e12 * q))
+    return figures
 
 
 def _drift(args):
@@ -232,6 +288,13 @@ def _parser():
     s.add_argument("--dead-as-span", action="store_true",
                    help="an edge whose final value lies outside the window gets its segment's length, a lower "
                         "bound that fails any limit shorter than the segment, and counts in dead_edges")
+    s.add_argument("--overshoot", action="store_true",
+                   help="also print overshoot_pct, the largest excursion above the final value after any "
+                        "live edge, in %% of that final value")
+    s.add_argument("--supply", metavar="TRACE",
+                   help="supply source current, e.g. i(vdd): also print q_wake_pc, the charge it delivers "
+                        "over --wake seconds from the first edge, in pC")
+    s.add_argument("--wake", type=float, default=3e-6, help="wake window for q_wake_pc, in s (default 3e-6)")
     s.set_defaults(run=_settle)
 
     d = sub.add_parser("drift", help="box and slope drift in ppm/C, VREF at t_ref")

@@ -7,13 +7,15 @@
 * without it the halo NMOS's DIBL gives about 25 mV/V of line sensitivity, with it about
 * 4 mV/V. The 2 pF load at VREF is the dominant pole; no compensation capacitor.
 *
-* Level shift: the inverting side's lower device is four 2/1 um segments in series, the
-* non-inverting side's one 2/4 um device: the same W/L and area, but the 1 um segments'
-* threshold lies about 43 mV higher (35 mV at ff, 52 mV at ss), nearly flat over
-* temperature (-16 uV/C at tt). At equal currents VREF = VR + dVT, so the output sits
-* 43 mV above VR: a second threshold term that lets VR run at the core's flat point
-* (about 0.535 V at tt) while VREF stays above 0.55 V at tt and 0.50 V at ff, -20 C.
-* First-order compensation of one threshold cannot do both (docs/design-notes.md).
+* Level shift: the inverting side's lower device is six 2/0.67 um segments in series, the
+* non-inverting side's one 2/4 um device: nearly the same W/L (2/4.02) and area, but the
+* 0.67 um segments' threshold lies about 64 mV higher (53 mV at ff, 75 mV at ss), nearly
+* flat over temperature (-25 uV/C at tt). At equal currents VREF = VR + dVT, so the output
+* sits 64 mV above VR: a second threshold term that lets VR run at the core's flat point
+* (about 0.535 V at tt) while VREF sits near 0.60 V at tt, centred in the corner window
+* (0.50-0.70 V). First-order compensation of one threshold cannot do both; four 1 um
+* segments (43 mV) left VREF at 0.579 V with 13 mV of margin at ff, -20 C against 56 mV
+* at ss (docs/design-notes.md, "VREF level against drift" and "VREF centring").
 *
 * Ports
 *   VDD   supply, 1.08 to 1.32 V
@@ -36,12 +38,14 @@
 * tail: 15x the w=1u l=4u bias diode, same geometry -> 1.54 uA, slews 2 pF at 0.77 V/us
 XMT   tail VBN  VSS  VSS sg13_lv_nmos w=1u l=4u ng=1 m=15
 * input pair, lower halves: W*L = 8 um2 -> sigma(VT) 1.4 mV each, moderate inversion (gm/Id ~16/V);
-* the VFB side as four 2/1 um segments in series: same W/L, threshold about 43 mV higher (the level shift)
+* the VFB side as six 2/0.67 um segments in series: same W/L within 0.5 %, threshold about 64 mV higher (the level shift)
 XM1B  x1   VR   tail VSS sg13_lv_nmos w=2u l=4u ng=1 m=1
-XM2B1 x2   VFB  x2a  VSS sg13_lv_nmos w=2u l=1u ng=1 m=1
-XM2B2 x2a  VFB  x2b  VSS sg13_lv_nmos w=2u l=1u ng=1 m=1
-XM2B3 x2b  VFB  x2c  VSS sg13_lv_nmos w=2u l=1u ng=1 m=1
-XM2B4 x2c  VFB  tail VSS sg13_lv_nmos w=2u l=1u ng=1 m=1
+XM2B1 x2   VFB  x2a  VSS sg13_lv_nmos w=2u l=0.67u ng=1 m=1
+XM2B2 x2a  VFB  x2b  VSS sg13_lv_nmos w=2u l=0.67u ng=1 m=1
+XM2B3 x2b  VFB  x2c  VSS sg13_lv_nmos w=2u l=0.67u ng=1 m=1
+XM2B4 x2c  VFB  x2d  VSS sg13_lv_nmos w=2u l=0.67u ng=1 m=1
+XM2B5 x2d  VFB  x2e  VSS sg13_lv_nmos w=2u l=0.67u ng=1 m=1
+XM2B6 x2e  VFB  tail VSS sg13_lv_nmos w=2u l=0.67u ng=1 m=1
 * input pair, upper halves: 16x the lower W/L -> lower drain held ~0.12 V, line ~4 mV/V; W/L 8 keeps Vds = Vgs saturated at ff 85 C, VR 0.5 V
 XM1T  g    VR   x1   VSS sg13_lv_nmos w=32u l=4u ng=8 m=1
 XM2T  VREF VFB  x2   VSS sg13_lv_nmos w=32u l=4u ng=8 m=1

@@ -8,7 +8,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lawmote.measure import drift_ppm_per_c, drift_slope_ppm_per_c, main, settling_time, value_at, worst
+from lawmote.measure import (OutsideWindow, charge, drift_ppm_per_c, drift_slope_ppm_per_c, main, overshoot_pct,
+                             settling_time, value_at, worst)
 
 ROOT = Path(__file__).resolve().parents[1]
 V_INF, TAU = 0.6, 0.3e-6
@@ -87,6 +88,61 @@ def test_unusable_segments_raise():
         settling_time(t, v, 2e-6, WINDOW, final=0.7)
     with pytest.raises(ValueError, match="non-finite"):
         settling_time(t, np.where(t > 5e-6, np.nan, v), 2e-6, WINDOW)
+
+
+# overshoot_pct and charge
+
+def ringing(t, t0, zeta=0.3, w=2 * math.pi * 1e6):
+    """Underdamped second-order step towards V_INF from 0 at t0: known peak overshoot."""
+    x = np.clip(t - t0, 0, None)
+    wd = w * math.sqrt(1 - zeta ** 2)
+    return V_INF * (1 - np.exp(-zeta * w * x) * (np.cos(wd * x) + zeta / math.sqrt(1 - zeta ** 2) * np.sin(wd * x)))
+
+
+def test_overshoot_of_a_second_order_step():
+    t = np.linspace(0, 12e-6, 24001)
+    zeta = 0.3
+    known = 100 * math.exp(-math.pi * zeta / math.sqrt(1 - zeta ** 2))  # 37.2 %
+    assert overshoot_pct(t, ringing(t, 2e-6, zeta), 2e-6, WINDOW) == pytest.approx(known, rel=0.01)
+
+
+def test_overshoot_from_below_is_zero_and_before_the_edge_ignored():
+    t = np.linspace(0, 10e-6, 2001)
+    v = np.where(t < 2e-6, 2 * V_INF, step(t, 2e-6))  # high before the edge, rises from 0 after it
+    assert overshoot_pct(t, v, 2e-6, WINDOW) == 0.0
+    v = step(t, 2e-6, v0=1.2 * V_INF)  # settles from above: 20 % over at the edge
+    assert overshoot_pct(t, v, 2e-6, WINDOW) == pytest.approx(20.0, rel=1e-3)
+
+
+def test_overshoot_of_a_dead_output_raises():
+    t = np.linspace(0, 10e-6, 2001)
+    with pytest.raises(OutsideWindow):
+        overshoot_pct(t, np.zeros_like(t), 2e-6, WINDOW)
+    with pytest.raises(ValueError):
+        overshoot_pct(t, step(t, 2e-6), 9.9999e-6, WINDOW, t_end=10e-6)  # one sample
+
+
+def test_charge_of_known_currents():
+    t = np.linspace(0, 10e-6, 1001)
+    assert charge(t, np.full_like(t, 2e-6), 2e-6, 5e-6) == pytest.approx(6e-12, rel=1e-9)  # 2 uA for 3 us
+    ramp = 1e-6 * t / 1e-6  # 1 uA per us
+    assert charge(t, ramp, 2.005e-6, 5.005e-6) == pytest.approx(0.5 * (5.005e-6 ** 2 - 2.005e-6 ** 2), rel=1e-6)
+    with pytest.raises(ValueError):
+        charge(t, ramp, 8e-6, 11e-6)  # beyond the data
+
+
+def test_cli_settle_overshoot_and_wake_charge(tmp_path, ascii_raw, capsys):
+    t = np.linspace(0, 12e-6, 24001)
+    v = ringing(t, 2e-6)
+    i = np.where(t < 2e-6, -1e-9, -3e-6)  # the source delivers 3 uA after the edge (ngspice's sign)
+    ascii_raw(tmp_path / "w.raw", list(zip(t, v, i)), names=("time", "v(vref)", "i(vdd)"))
+    assert main(["settle", str(tmp_path / "w.raw"), "--trace", "v(vref)", "--edges", "2e-6:12e-6",
+                 "--window", "0.45", "0.75", "--overshoot", "--supply", "i(vdd)"]) == 0
+    got = figures(capsys.readouterr().out)
+    assert got["overshoot_pct"] == pytest.approx(37.2, rel=0.01)
+    assert got["q_wake_pc"] == pytest.approx(9.0, rel=1e-3)  # 3 uA for 3 us, positive
+    assert main(["settle", str(tmp_path / "w.raw"), "--trace", "v(vref)", "--edges", "2e-6:12e-6",
+                 "--window", "0.45", "0.75", "--supply", "i(vss)"]) == 1  # no such trace
 
 
 # drift

@@ -7,9 +7,10 @@ Each design failure met, its cause and its fix. Figures are from ngspice on the 
 - **VGN** (core and start-up port) is the weak-inversion pair's gate line (diode M2); the self-cascode's own gate line, VGC, stays inside the core. The start-up's sink needs a weak-inversion line (below, "Start-up sense sink too strong").
 - **MC1**, an NMOS cascode on M1 biased from VGC, and P = 12 instead of 8 ("Line regulation").
 - **lawmote_bias** takes VR as an extra port: IBIAS comes from a long NMOS on VR through its own PMOS diode (VGB), not from I0/32 units on VGP ("Bias output spread"). The buffer's bias diode VBN is still fed from VGP.
-- **lawmote_buf** is a five-transistor OTA whose input devices are self-cascoded, and whose input pair differs in segment length, so that it adds a 43 mV threshold difference ("VREF level against drift"). VR is then 0.535 V at tt, not 0.6 V; VREF is 0.579 V.
+- **lawmote_buf** is a five-transistor OTA whose input devices are self-cascoded, and whose input pair differs in segment length, so that it adds a threshold difference (64 mV at tt) ("VREF level against drift"). VR is then 0.535 V at tt, not 0.6 V; VREF is 0.579 V.
 - **X = 5/8, Y = 1/2**, not X ≈ 2: IC9 is set for VR's flat point.
-- **CS**, a 50 fF cap_cmim in the start-up, arms it during a supply ramp ("Start-up during the supply ramp").
+- **CS**, a 25 fF cap_cmim in the start-up, arms it during a supply ramp ("Start-up during the supply ramp"; 50 fF until "Enable overshoot").
+- **Two sense units** in the start-up (I0/4 against the sink's I0/32) and a bounded injector ("Enable overshoot").
 - **Pin wire loads**: the kit's cparasitic on EN and the TRIM pins too (10 fF each), besides the inter-block nets.
 
 ## VREF level against drift
@@ -80,3 +81,23 @@ Attempts at lawmote:spec:drift with vref_typ and vref_corners held, each at tt, 
 1. X/Y = 2 (X = 1, Y = 1/2), unity buffer: drift 296 (tt), 281 (ss), 402 (ff) ppm/°C, ff −20 °C at 0.509 V (design sweep of the drift deck).
 2. X/Y = 7/4, unity buffer: 232, 212, 349 ppm/°C, ff −20 °C at 0.501 V (sign-off run). X/Y = 6/4 met drift (149, 151, 232) but put ff at 0.490 V and tt at 0.552 V (design sweep).
 3. X/Y = 5/4 with the threshold-difference buffer: 43 (tt), 127 (ff) ppm/°C, every VREF row met (sign-off run). Met.
+
+## Enable overshoot
+
+- **What failed.** On every enable VREF overshot its final value by 22 % at tt (0.71 V against 0.58 V), 24 % at ss and 18 % at ff, with a supply peak of 33–39 µA (design sweep of the first edge with the core's inner nodes). The injector (0.5/8 µm, gate at VDD) sank about 10 µA from VGP and pulled it 0.3 V below its running level in the 80 ns before the sense node released it; every mirror then overcharged its node, and the settle figure was the recovery through VGN.
+- **Cause.** The release comes from S, which the sense units charge against the sink; both scale with the mirror current that the injector itself forces, so the release time is set by S's capacitance and the sense current, while the injected charge grows with the injector's strength.
+- **Attempt 1 (kept).** A bounded injector, 0.3/16 µm (about 1.5 µA), and a faster release: two sense units instead of one (I0/4 against I0/32, 8:1 when running) into an arming capacitor of 25 fF instead of 50. Design sweep at tt 27 °C over injector 0.5/8, 0.3/16, 0.15/32 µm, CS 50 and 25 fF and one or two sense units: overshoot 0.9 % and settle 0.98 µs at that point, against 22 % and 1.52 µs. Sign-off sims (`signoff sim signoff/lawmote.toml settle --corner tt|ss|ff`, schematic): overshoot_pct 0.24–2.74 % (worst ff, 27 °C), settle 0.94–1.77 µs (worst ss, −20 °C), q_wake_pc 7.8–16.2 pC. The supply-ramp start-up still starts before the ramp ends at tt, ss and ff, −20 and 85 °C (design sweep of the startup deck), so 25 fF still arms S.
+- **Attempt 2 (not kept).** The settle aim of 1.2 µs is missed at ss and ff, −20 °C, where VR climbs slowly into the buffer's 128 µm² upper input gate. Shorter upper input devices (16/2 µm or 8/1 µm at the same W/L, a quarter or an eighth of the gate) with attempt 1's start-up: settle 1.36 µs at tt (no faster) and overshoot up to 8.6 % at ff, −20 °C, since VR then follows VGP's dip (design sweep). Not kept.
+- **Row.** settle_overshoot, overshoot_pct ≤ 5 % at every corner and −20, 27, 85 °C (a project row in `signoff/lawmote.toml`). The settle aim of 1.2 µs is not met at ss and ff, cold (1.6–1.8 µs); the specification's settle row (3 µs) is.
+
+## VR's hot rise at ff
+
+- **Seen.** VR rises 2.7 mV between 60 and 85 °C at ff, 1.4 mV above the straight line of its 40–60 °C slope (design sweep of the drift deck, whole circuit, ff, 1.32 V); at tt the excess is 0.1 mV.
+- **Search for a leakage path.** Each group of off devices removed in turn from the same sweep: the core's, the Vref branch's, the bias bank's and the buffer's power-down devices change the 60–85 °C rise by at most 0.04 mV. The start-up's injector, off while the core runs (SB low), leaks 0.94 nA into VGP at 85 °C, a quarter of a per cent of I0: removing it lowers the rise from 2.70 to 2.47 mV (box drift of VR 128.7 to 119.1 ppm/°C).
+- **Cause of the rest: curvature, not leakage.** Device currents from the same sweep (`@n...[ids]`): the X mirror holds I(M8)/I(M3) at 0.6355 from 20 to 85 °C, but I0 grows as T^2.48 from 20 to 60 °C and T^2.65 from 60 to 85 °C, faster than the unit's specific current, so IC9 rises hot. The weak-inversion pair shapes it: at 8/4 µm its moderate inversion at hot already bends VX = Ut·ln P down; a pair twice as wide (deeper in weak inversion) doubled the rise (7.1 mV), and 4/4 µm removed the excess (−0.07 mV) but put drift at 237–261 ppm/°C until X/Y is set again and halves the pair's area (VX mismatch up by √2). A model with the full EKV charge relation for the pair and the unit follows this term; one without leakage loses only the injector's part.
+- **Fix.** The injector is two 0.3/8 µm in series (same W/L as 0.3/16): the stack leaks less while off; drift of VR at ff 126.1 ppm/°C against 128.7 (design sweep). The pair stays 8/4 µm; the curvature is left to the model.
+
+## VREF centring
+
+- **What failed (margin, not a row).** VREF was 0.579 V at tt, 0.513 V at ff, −20 °C (13 mV above vref_corners' 0.50 V) and at most 0.644 V at ss (56 mV below 0.70 V); with σ = 6.45 mV one sample in fifty at ff, −20 °C would fall out.
+- **Fix.** The buffer's level shift from six 2/0.67 µm segments instead of four 2/1 µm (design sweep of VGS at 0.85 µA: 64 mV over the 2/4 µm device at tt, 53 at ff, 75 at ss, −25 µV/°C), VR unchanged. Sign-off sims: VREF 0.599 V at tt, 0.531–0.537 V at ff and 0.662–0.666 V at ss (margins 31 and 34 mV); drift 40.7 (tt), 56.0 (ss), 109.1 (ff) ppm/°C, lower than before at ff since the level shift falls slightly with heat while VR rises.
