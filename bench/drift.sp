@@ -3,6 +3,7 @@
 * the box figure ppm_per_c and vref_v at 27 C. The deck prints ibias_min_na, the lowest
 * delivered bias over the sweep, so a sweep that lands in the zero-current state fails.
 .include ../netlist/lawmote_ref.sp
+.include ../netlist/lawmote_open.sp
 .include ../netlist/lawmote.sp
 VDD vdd 0 {vdd}
 REN vdd en 1k
@@ -13,7 +14,7 @@ XDUT vdd 0 en trim0 trim1 trim2 vref ibias lawmote
 CL vref 0 2p
 VIB ibias 0 0.5
 * a start for the operating point on the running branch (a guess only, not a constraint)
-.nodeset v(xdut.vgp)={vdd-0.35} v(xdut.xref.vgn)=0.18 v(xdut.xref.xcore.vgc)=0.6 v(xdut.xref.xcore.vx)=0.07 v(xdut.xref.xsu.s)={vdd}
+.nodeset v(xdut.xo.vgp)={vdd-0.35} v(xdut.xo.xref.vgn)=0.18 v(xdut.xo.xref.xcore.vgc)=0.6 v(xdut.xo.xref.xcore.vx)=0.07 v(xdut.xo.xref.xsu.s)={vdd}
 .control
 save v(vref) i(vib)
 dc temp -20 85 1

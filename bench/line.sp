@@ -2,6 +2,7 @@
 * which starts from the corner's vdd). EN and TRIM2 are tied to the swept supply through
 * 1 kohm. Prints mv_per_v = (max - min of VREF)/0.24 V and ibias_min_na over the sweep.
 .include ../netlist/lawmote_ref.sp
+.include ../netlist/lawmote_open.sp
 .include ../netlist/lawmote.sp
 VDD vdd 0 {vdd}
 REN vdd en 1k
@@ -11,7 +12,7 @@ RT0 trim0 0 1k
 XDUT vdd 0 en trim0 trim1 trim2 vref ibias lawmote
 CL vref 0 2p
 VIB ibias 0 0.5
-.nodeset v(xdut.vgp)={vdd-0.35} v(xdut.xref.vgn)=0.18 v(xdut.xref.xcore.vgc)=0.6 v(xdut.xref.xcore.vx)=0.07 v(xdut.xref.xsu.s)={vdd}
+.nodeset v(xdut.xo.vgp)={vdd-0.35} v(xdut.xo.xref.vgn)=0.18 v(xdut.xo.xref.xcore.vgc)=0.6 v(xdut.xo.xref.xcore.vx)=0.07 v(xdut.xo.xref.xsu.s)={vdd}
 .control
 save v(vref) i(vib)
 dc VDD 1.08 1.32 0.01

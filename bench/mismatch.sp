@@ -1,6 +1,7 @@
 * mismatch: one fixed-seed sample of VREF, buffer offset included (the sign-off draws the
 * samples). A short settle transient: EN rises at 0.5 us, VREF is read at 10 us.
 .include ../netlist/lawmote_ref.sp
+.include ../netlist/lawmote_open.sp
 .include ../netlist/lawmote.sp
 VDD vdd 0 {vdd}
 VEN ens 0 PWL(0 0 0.5u 0 0.501u {vdd})

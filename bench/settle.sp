@@ -7,6 +7,7 @@
 * either edge, in %) and q_wake_pc (charge drawn from VDD over the 3 us after the cold edge,
 * the delivered bias included, in pC).
 .include ../netlist/lawmote_ref.sp
+.include ../netlist/lawmote_open.sp
 .include ../netlist/lawmote.sp
 VDD vdd 0 {vdd}
 VEN ens 0 PWL(0 0 2u 0 2.001u {vdd} 16u {vdd} 16.001u 0 16.5u 0 16.501u {vdd})

@@ -1,32 +1,20 @@
 * stability: AC loop gain of the buffer at its operating point with 2 pF, loop opened at VFB
-* The blocks are instantiated as in the top cell lawmote, with its wire loads, except that
-* VFB is fed from VREF through the AC source VLOOP: T = -v(vref)/v(vfb).
-* Prints pm_deg (180 + phase of T where |T| = 1), ugf_hz, ibias_na and ibias_min_na.
+* The deck instantiates lawmote_open, the very netlist (blocks and wire loads) that the top
+* cell lawmote closes, with VFB fed from VREF through the AC source VLOOP instead of the
+* top cell's wire: T = -v(vref)/v(vfb).
+* Prints pm_deg (180 + phase of T where |T| = 1), ugf_hz, dc_gain_db, ibias_na and ibias_min_na.
 .include ../netlist/lawmote_ref.sp
+.include ../netlist/lawmote_open.sp
 VDD vdd 0 {vdd}
 REN vdd en 1k
 RT2 vdd trim2 1k
 RT1 trim1 0 1k
 RT0 trim0 0 1k
-XEN   vdd 0 en eni enb lawmote_en
-XREF  vdd 0 eni enb vgp vr lawmote_ref
-XBIAS vdd 0 eni enb vgp vr trim0 trim1 trim2 vbn ibias lawmote_bias
-XBUF  vdd 0 eni enb vbn vr vfb vref lawmote_buf
-XCW1  eni   0 cparasitic c=10f
-XCW2  enb   0 cparasitic c=10f
-XCW3  vgp   0 cparasitic c=8f
-XCW4  vr    0 cparasitic c=5f
-XCW5  vbn   0 cparasitic c=5f
-XCW6  vref  0 cparasitic c=10f
-XCW7  ibias 0 cparasitic c=5f
-XCW8  en    0 cparasitic c=10f
-XCW9  trim0 0 cparasitic c=10f
-XCW10 trim1 0 cparasitic c=10f
-XCW11 trim2 0 cparasitic c=10f
+XDUT vdd 0 en trim0 trim1 trim2 vfb vref ibias lawmote_open
 VLOOP vfb vref DC 0 AC 1
 CL vref 0 2p
 VIB ibias 0 0.5
-.nodeset v(vgp)={vdd-0.35} v(xref.vgn)=0.18 v(xref.xcore.vgc)=0.6 v(xref.xcore.vx)=0.07 v(xref.xsu.s)={vdd}
+.nodeset v(xdut.vgp)={vdd-0.35} v(xdut.xref.vgn)=0.18 v(xdut.xref.xcore.vgc)=0.6 v(xdut.xref.xcore.vx)=0.07 v(xdut.xref.xsu.s)={vdd}
 .control
 save v(vref) v(vfb) i(vib)
 op

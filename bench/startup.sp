@@ -3,6 +3,7 @@
 * prints t_settle_us = max(0, last exit from the 1 % band - ramp end), which a dead core
 * fails because its final value lies outside the window. Prints vref_v and ibias_na at the end.
 .include ../netlist/lawmote_ref.sp
+.include ../netlist/lawmote_open.sp
 .include ../netlist/lawmote.sp
 VDD vdd 0 PWL(0 0 100u {vdd})
 REN vdd en 1k

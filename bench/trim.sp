@@ -3,6 +3,7 @@
 * Prints IBIAS at each code, the smallest and largest step between neighbouring codes
 * (6.25 nA each when the decode is right), and ibias_min_na.
 .include ../netlist/lawmote_ref.sp
+.include ../netlist/lawmote_open.sp
 .include ../netlist/lawmote.sp
 VDD vdd 0 {vdd}
 VEN ens 0 PWL(0 0 0.5u 0 0.501u {vdd})

@@ -13,7 +13,11 @@ settle prints one settling time per edge (``t_1_us``, ``t_2_us``, ... or the
 given names) and ``t_settle_us``, the largest, all in microseconds, and
 ``dead_edges``; with --overshoot also ``overshoot_pct`` (the largest excursion
 above the final value after any live edge), and with --supply i(vdd) also
-``q_wake_pc`` (the supply charge over the first 3 us after the first edge). Without --dead-as-span a dead or stuck output (final value
+``q_wake_pc`` (the supply charge over the first 3 us after the first edge).
+log prints nothing and exits non-zero when an ngspice log warns that a .nodeset
+or .ic names a node the circuit lacks (a guess lost to renamed nets)::
+
+    python -m lawmote.measure log $SIGNOFF_DIR/run.log Without --dead-as-span a dead or stuck output (final value
 outside the window) gives no figure and a non-zero exit; with it, that edge's
 figure is its segment's length, a lower bound, and dead_edges counts it. drift prints
 ``ppm_per_c``, ``vref_v`` and ``slope_ppm_per_c``.
@@ -25,6 +29,7 @@ import argparse
 import math
 import re
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -264,6 +269,31 @@ def _drift(args):
             ("slope_ppm_per_c", drift_slope_ppm_per_c(temp, v, *span))]
 
 
+UNKNOWN_NODE = re.compile(r"on non-existent node\s*-?\s*(\S+)", re.IGNORECASE)
+
+
+def unknown_nodes(log_text):
+    """Nodes that an ngspice log says a .nodeset or .ic named but the circuit lacks, in order.
+
+    ngspice only warns ("Warning : Nodeset on non-existent node - x1.zz, ignored") and runs
+    on, so a guess on a net that extraction renamed silently stops guiding the operating point.
+    """
+    return [m.group(1).rstrip(",") for m in UNKNOWN_NODE.finditer(log_text)]
+
+
+def _log(args):
+    path = Path(args.log)
+    if not path.is_file():
+        raise ValueError(f"{path}: no such log")
+    text = path.read_text(errors="replace")
+    if not text.strip():
+        raise ValueError(f"{path}: empty log")
+    missing = unknown_nodes(text)
+    if missing:
+        raise ValueError(f"{path}: guesses on non-existent nodes: {', '.join(missing)}")
+    return []
+
+
 def _parser():
     p = argparse.ArgumentParser(prog="python -m lawmote.measure",
                                 description="Print Lawmote figures from an ngspice raw file.")
@@ -306,6 +336,10 @@ def _parser():
     d.add_argument("--t-hi", type=float, default=85.0)
     d.add_argument("--plot", type=_plot, help="plot index or name when the file holds several")
     d.set_defaults(run=_drift)
+
+    g = sub.add_parser("log", help="fail when an ngspice log warns of a .nodeset or .ic on a non-existent node")
+    g.add_argument("log")
+    g.set_defaults(run=_log)
     return p
 
 

@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from lawmote.measure import (OutsideWindow, charge, drift_ppm_per_c, drift_slope_ppm_per_c, main, overshoot_pct,
-                             settling_time, value_at, worst)
+                             settling_time, unknown_nodes, value_at, worst)
 
 ROOT = Path(__file__).resolve().parents[1]
 V_INF, TAU = 0.6, 0.3e-6
@@ -267,3 +267,35 @@ def test_cli_module_entry(rc_dir):
     assert figures(done.stdout)["t_settle_us"] == pytest.approx(10e3 * 10e-12 * math.log(100) * 1e6, rel=0.02)
     done = subprocess.run(run[:-2] + ["0.65", "0.75"], cwd=ROOT, capture_output=True, text=True, timeout=60)
     assert done.returncode != 0 and "window" in done.stderr and done.stdout == ""
+
+
+# ngspice logs
+
+def test_unknown_nodes_in_a_log():
+    text = ("Warning: redefinition of .subckt lawmote_nunit, ignored\n"
+            "Warning : Nodeset on non-existent node - xdut.xo.xref.xcore.vgc, ignored\n"
+            "Warning : IC on non-existent node - qq, ignored\n")
+    assert unknown_nodes(text) == ["xdut.xo.xref.xcore.vgc", "qq"]
+    assert unknown_nodes("Warning: Dynamic gmin stepping failed\n") == []
+
+
+def test_cli_log(tmp_path, capsys):
+    good, bad = tmp_path / "good.log", tmp_path / "bad.log"
+    good.write_text("Note: Simulation executed from .control section\n")
+    bad.write_text("Warning : Nodeset on non-existent node - x1.zz, ignored\n")
+    assert main(["log", str(good)]) == 0 and capsys.readouterr().out == ""
+    assert main(["log", str(bad)]) == 1 and "x1.zz" in capsys.readouterr().err
+    (tmp_path / "empty.log").write_text("")
+    assert main(["log", str(tmp_path / "empty.log")]) == 1
+    assert main(["log", str(tmp_path / "none.log")]) == 1
+
+
+@pytest.mark.ngspice
+def test_cli_log_on_ngspice(tmp_path):
+    """ngspice's own warning, from a deck in tests/cases with a guess on a missing node."""
+    log = tmp_path / "run.log"
+    done = subprocess.run(["ngspice", "-b", "-o", str(log), str(ROOT / "tests" / "cases" / "nodeset_missing.sp")],
+                          cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert unknown_nodes(log.read_text()) == ["x1.gone"]
+    assert main(["log", str(log)]) == 1
