@@ -4,6 +4,9 @@
 #   make mismatch                  300 fixed seeds of the mismatch bench at tt
 #   make test                      the measurement code's tests
 #   make check                     what CI runs: tests, signoff run on every configuration, pending list
+#   make layout                    draws build/gds/lawmote_ref.gds from layout/lawmote_ref.py
+#   make extract                   the drawn block's extracted netlist, build/extracted/lawmote_ref.spice
+#   make layout-png                docs/lawmote_ref_layout.png from the GDS
 SHELL   := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 PYTHON  ?= python3
@@ -18,9 +21,10 @@ TEMP    ?=
 VDD     ?=
 SAMPLES ?= 300
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+GDS     := build/gds/lawmote_ref.gds
 ATARG   := $(if $(TEMP),--at temp=$(TEMP)) $(if $(VDD),--at vdd=$(VDD))
 
-.PHONY: all bench mismatch test check venv layout extract model datasheet clean
+.PHONY: all bench mismatch test check venv layout extract layout-png model datasheet clean
 
 all: check
 
@@ -42,7 +46,7 @@ test: venv
 	mkdir -p build
 	$(VENV)/bin/python -m pytest -q tests 2>&1 | tee build/pytest.log
 
-check: test
+check: test $(GDS)
 	@set -e; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; start=$$(date +%s); \
 	  signoff run $$config; \
@@ -50,7 +54,20 @@ check: test
 	done
 	@echo "== signoff/pending (open items, each with its reason)"; cat signoff/pending
 
-layout extract model datasheet:
+# The drawn block: the GDS is never committed, so CI draws it before the sign-off.
+$(GDS): layout/lawmote_ref.py
+	mkdir -p $(dir $@)
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/lawmote_ref.py
+
+layout: $(GDS)
+
+extract: $(GDS)
+	signoff extract signoff/lawmote_ref.toml lawmote_ref
+
+layout-png: $(GDS)
+	klayout -zz -r layout/lawmote_ref_png.py
+
+model datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 clean:

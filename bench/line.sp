@@ -12,7 +12,10 @@ RT0 trim0 0 1k
 XDUT vdd 0 en trim0 trim1 trim2 vref ibias lawmote
 CL vref 0 2p
 VIB ibias 0 0.5
-.nodeset v(xdut.xo.vgp)={vdd-0.35} v(xdut.xo.xref.vgn)=0.18 v(xdut.xo.xref.xcore.vgc)=0.6 v(xdut.xo.xref.xcore.vx)=0.07 v(xdut.xo.xref.xsu.s)={vdd}
+* a start for the operating point on the running branch (a guess only, not a constraint), on
+* nets that keep their names in the extracted lawmote_ref: the top cell's nets and its ports
+* VGP, VR and labelled net VGN (the post script fails the run on a guess at a missing node)
+.nodeset v(xdut.xo.vgp)={vdd-0.35} v(xdut.xo.vr)=0.53 v(xdut.xo.xref.vgn)=0.18 v(vref)=0.6
 .control
 save v(vref) i(vib)
 dc VDD 1.08 1.32 0.01

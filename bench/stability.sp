@@ -14,7 +14,10 @@ XDUT vdd 0 en trim0 trim1 trim2 vfb vref ibias lawmote_open
 VLOOP vfb vref DC 0 AC 1
 CL vref 0 2p
 VIB ibias 0 0.5
-.nodeset v(xdut.vgp)={vdd-0.35} v(xdut.xref.vgn)=0.18 v(xdut.xref.xcore.vgc)=0.6 v(xdut.xref.xcore.vx)=0.07 v(xdut.xref.xsu.s)={vdd}
+* a start for the operating point on the running branch (a guess only, not a constraint), on
+* nets that keep their names in the extracted lawmote_ref: the top cell's nets and its ports
+* VGP, VR and labelled net VGN (the post script fails the run on a guess at a missing node)
+.nodeset v(xdut.vgp)={vdd-0.35} v(xdut.vr)=0.53 v(xdut.xref.vgn)=0.18 v(vref)=0.6
 .control
 save v(vref) v(vfb) i(vib)
 op
