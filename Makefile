@@ -1,7 +1,9 @@
 # Lawmote: benches, tests and sign-off.
 #   make bench                     the settle bench at tt (the main job)
 #   make bench CORNER=ss TEMP=-20 VDD=1.08 BENCH=settle
-#   make mismatch                  300 fixed seeds of the mismatch bench at tt
+#   make mismatch                  300 fixed seeds of the mismatch bench at tt, into docs/mismatch.md
+#   make mismatch CORNER=ss        100 fixed seeds of the settle bench at ss (or ff), into docs/mismatch.md
+#   make crossings                 the corner crossings, each bench once, into docs/crossings.md (not in CI)
 #   make test                      the measurement code's tests
 #   make check                     what CI runs: tests, signoff run on every configuration, pending list
 #   make layout                    draws build/gds/lawmote_ref.gds from layout/lawmote_ref.py
@@ -19,12 +21,12 @@ BENCH   ?= settle
 CORNER  ?= tt
 TEMP    ?=
 VDD     ?=
-SAMPLES ?= 300
+SAMPLES ?=
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GDS     := build/gds/lawmote_ref.gds
 ATARG   := $(if $(TEMP),--at temp=$(TEMP)) $(if $(VDD),--at vdd=$(VDD))
 
-.PHONY: all bench mismatch test check venv layout extract layout-png model datasheet clean
+.PHONY: all bench mismatch crossings test check venv layout extract layout-png model datasheet clean
 
 all: check
 
@@ -35,12 +37,17 @@ $(VENV)/.done: requirements.txt
 
 venv: $(VENV)/.done
 
-bench: venv
+bench: venv $(GDS)
 	signoff sim signoff/lawmote.toml $(BENCH) --corner $(CORNER) $(ATARG)
 
-mismatch: venv
-	mkdir -p build
-	signoff sim signoff/lawmote.toml mismatch --corner tt --samples $(SAMPLES) | tee build/mismatch-$(SAMPLES).txt
+# Fixed-seed mismatch at CORNER, on the extracted core: the samples' summary replaces that
+# corner's section of docs/mismatch.md (SAMPLES empty: 300 at tt, 100 at ss and ff).
+mismatch: venv $(GDS)
+	$(VENV)/bin/python tools/mismatch.py run $(CORNER) $(SAMPLES)
+
+# The corner crossings of crossings/lawmote_crossings.toml (outside signoff/, so not in CI).
+crossings: venv $(GDS)
+	$(VENV)/bin/python tools/crossings.py
 
 test: venv
 	mkdir -p build

@@ -20,7 +20,7 @@ VIB ibias 0 0.5
 .options method=gear reltol=1e-4
 .control
 save i(vib)
-tran 10n 28u
+tran 2n 28u
 meas tran ib0 avg i(vib) from=6.4u to=6.9u
 meas tran ib1 avg i(vib) from=9.4u to=9.9u
 meas tran ib2 avg i(vib) from=12.4u to=12.9u
