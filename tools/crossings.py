@@ -35,6 +35,8 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import runstate
+
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "crossings/lawmote_crossings.toml"
 LIMITS = "signoff/lawmote.limits.toml"
@@ -134,20 +136,9 @@ def run_one(corner, bench, corners, env):
 def fingerprint():
     """A short hash of what a run reads from the working tree: the netlists, benches, the
     measurement code that the post scripts run, and the configurations."""
-    h = hashlib.sha256()
-    for pattern in SOURCES:
-        for path in sorted(Path(".").glob(pattern)):
-            h.update(str(path).encode() + b"\0" + path.read_bytes() + b"\0")
-    return h.hexdigest()[:12]
+    return runstate.fingerprint(SOURCES)
 
 
-def git_state():
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", "netlist", "layout",
-                            "bench", "lawmote", "signoff", "tools/python"],
-                           capture_output=True, text=True)
-    return {"commit": head.stdout.strip() or "unknown",
-            "changed": [line[3:] for line in dirty.stdout.splitlines()]}
 
 
 def run_netlists(corner, bench):
@@ -160,7 +151,7 @@ def run_netlists(corner, bench):
 
 def run_all(corners, rows):
     OUT.mkdir(parents=True, exist_ok=True)
-    state = {"before": fingerprint(), "sources": SOURCES, **git_state()}
+    state = {"before": fingerprint(), "sources": SOURCES, **runstate.git_state()}
     env = dict(os.environ, OPENBLAS_NUM_THREADS="1")
     # The benches' post scripts run python3 -m lawmote.measure: this interpreter's environment.
     env["PATH"] = f"{Path(sys.executable).parent}{os.pathsep}{env.get('PATH', '')}"

@@ -28,7 +28,6 @@ or signoff sim could not run; misses are written plainly and do not change it.
 from __future__ import annotations
 
 import datetime
-import hashlib
 import json
 import math
 import os
@@ -38,6 +37,8 @@ import sys
 import time
 import tomllib
 from pathlib import Path
+
+import runstate
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "signoff/lawmote.toml"
@@ -86,22 +87,8 @@ def sources(corner):
             CONFIG, LIMITS, "tools/python"]
 
 
-def fingerprint(patterns):
-    """A short hash of the files that the patterns name."""
-    h = hashlib.sha256()
-    for pattern in patterns:
-        for path in sorted(Path(".").glob(pattern)):
-            h.update(str(path).encode() + b"\0" + path.read_bytes() + b"\0")
-    return h.hexdigest()[:12]
 
 
-def git_state():
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", "netlist", "layout",
-                            "bench", "lawmote", "signoff", "tools/python"],
-                           capture_output=True, text=True)
-    return {"commit": head.stdout.strip() or "unknown",
-            "changed": [line[3:] for line in dirty.stdout.splitlines()]}
 
 
 def run(corner, samples, corners, rows):
@@ -110,8 +97,8 @@ def run(corner, samples, corners, rows):
     env = dict(os.environ, OPENBLAS_NUM_THREADS="1")
     # The settle bench's post script runs python3 -m lawmote.measure: this interpreter's environment.
     env["PATH"] = f"{Path(sys.executable).parent}{os.pathsep}{env.get('PATH', '')}"
-    state = {"command": " ".join(cmd), "samples": samples, "before": fingerprint(sources(corner)),
-             "sources": sources(corner), **git_state()}
+    state = {"command": " ".join(cmd), "samples": samples, "before": runstate.fingerprint(sources(corner)),
+             "sources": sources(corner), **runstate.git_state()}
     print(state["command"], flush=True)
     start = time.monotonic()
     with open(OUT / f"{corner}-{samples}.txt", "w") as log:
@@ -122,7 +109,7 @@ def run(corner, samples, corners, rows):
             log.write(line)
         rc = proc.wait()
     state.update(exit=rc, seconds=round(time.monotonic() - start, 1),
-                 after=fingerprint(sources(corner)), date=datetime.date.today().isoformat(),
+                 after=runstate.fingerprint(sources(corner)), date=datetime.date.today().isoformat(),
                  rows=rows)   # the rows as they were judged
     (OUT / f"{corner}.json").write_text(json.dumps(state, indent=1) + "\n")
     print(f"signoff sim exited {rc} after {state['seconds']} s"

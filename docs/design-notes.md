@@ -12,6 +12,8 @@ Each design failure met, its cause and its fix. Figures are from ngspice on the 
 - **CS**, a 25 fF cap_cmim in the start-up, arms it during a supply ramp ("Start-up during the supply ramp"; 50 fF until "Enable overshoot").
 - **Two sense units** in the start-up (I0/4 against the sink's I0/32) and a bounded injector ("Enable overshoot").
 - **Pin wire loads**: the kit's cparasitic on EN and the TRIM pins too (10 fF each), besides the inter-block nets.
+- **lawmote_open**, a hierarchy cell with the whole circuit and VFB as a pin: the top cell ties VFB to VREF and the stability bench opens it, so both judge one netlist (review R15).
+- **lawmote_ref drawn** 70.8 × 26.5 µm (1875 µm²), wider and lower than the planned 60 × 60 µm: the P pair's 15 units of 8/4 µm in one row set the width (section "Layout").
 
 ## VREF level against drift
 
@@ -69,6 +71,8 @@ Each design failure met, its cause and its fix. Figures are from ngspice on the 
 - **Off current through the mirror**: an ENI pull-up on the mirror gate halved the buffer's share (11.6 to 6.3 nA at ff, 85 °C).
 
 ## Bench and measurement
+
+- **Trim bench stopped at sf, 27 °C** ("timestep too small" on node en at 0.57 µs, corner crossing run): the 1 ns edges of EN and the TRIM pins with a 10 ns print step. Fix: `tran 2n 28u`; the trim bench then runs at sf (step_min_na 6.03 nA, `signoff sim crossings/lawmote_crossings.toml trim --corner sf`).
 
 - **Runs stopped with "timestep too small" at the EN edge** (node "en"): 2 of 50 mismatch samples with a 5 ns step, later the trim bench at tt. Cause: EN (and the TRIM pins) had only the 1 kohm source and a few fF of small gates, a node with a 1 ps time constant. Fix: the 1 ns step in the mismatch deck, and the pins' own wires as the kit's cparasitic (10 fF on EN and on each TRIM pin, in the top cell, like the other inter-block nets).
 - **The planted start-up fault gave no figure, so it caught nothing.** A dead core makes the settling finder raise (final value outside the window), which the sign-off counts as a run that could not measure, not as a failed row. Fix: the benches' post scripts pass `--dead-as-span`, so a dead edge reports its segment's length (a lower bound, 13.5–30 µs, above every limit) and counts in `dead_edges`; the library function still raises. The fault is now caught by spec:startup at every corner.
