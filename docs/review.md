@@ -14,14 +14,14 @@ One line for each finding of the design reviews (R1–R12 of the plan, R13–R18
 | R8 | re-enable after a short drop-out must start armed | settle bench: second EN edge after a 0.5 µs drop-out; t_reenable_us at every corner and temperature | settle row (worse edge) 1.36–1.82 µs on the extracted core (sign-off run): met; on the schematic the re-enable edge is at most 0.40 µs slower than the cold edge (tt, 27 °C: 1.41 against 1.01 µs, `signoff sim` settle) |
 | R9 | the X-mirror fault must be planted where it is simulated | not built: waits for the model (signoff/pending: fault/mirror_x); lawmote_ref is drawn, so the slip goes in `netlist/lawmote_vref.sp` and in the layout script's X array | pending |
 | R10 | settling budget: I0 ≈ 200 nA, tail ≥ 1.15 µA at ss, 85 °C | settle row at every corner and temperature; idd row | settle ≤ 1.82 µs (tt, −20 °C), idd 2.77 µA at tt: met on the extracted core (sign-off run) |
-| R11 | mismatch split | vref_sigma row (50 seeds in the sign-off); `make mismatch` runs 300 | 5.0 mV (50 seeds, sign-off run) and 6.45 mV (300 seeds, `make mismatch`, docs/mismatch.md): met |
+| R11 | mismatch split | vref_sigma row (50 seeds in the sign-off); `make mismatch` runs 300 | 6.82 mV (50 seeds, sign-off run) and 6.58 mV (300 seeds, `make mismatch`, docs/mismatch.md), both on the extracted core: met; the target of 8 mV holds |
 | R12 | 27 °C must be a drift sweep point | `tests/test_measure.py::test_drift_sweep_checks` (a sweep without 27 °C, or without an end, raises); drift bench in 1 °C steps | passes |
 | R13 | enable overshoot (22 % at tt) from an unbounded start-up injector | settle bench prints overshoot_pct and q_wake_pc (`lawmote/measure.py`; `tests/test_measure.py::test_overshoot_of_a_second_order_step`, `::test_cli_settle_overshoot_and_wake_charge`); project row settle_overshoot; two attempts in docs/design-notes.md ("Enable overshoot") | bounded injector and faster release kept: overshoot 0.2–2.7 % on the schematic, 1.1–6.4 % on the extracted core (worst ff, −20 °C), row at the level met (≤ 7 %); the 5 % aim is missed at ff on the extracted core. settle 1.36–1.82 µs extracted (aim 1.2 µs missed); q_wake_pc 7.8–16.2 pC (schematic sims) |
 | R14 | VR's hot rise at ff, thought a leakage path | design sweeps with each group of off devices removed and with device currents (docs/design-notes.md, "VR's hot rise at ff"); drift bench at ff; drawn-block row vr_drift | only the injector's off current (0.94 nA at ff, 85 °C) is leakage, 0.23 mV of the 2.7 mV rise; stacked injector. The rest is the core's curvature (I0 grows as T^2.48 then T^2.65), which the pair's moderate inversion shapes: a full EKV model follows it. vr_drift 48.3 / 67.2 / 116.6 ppm/°C (tt/ss/ff, drawn-block run, extracted) |
 | R15 | the stability deck copied the top cell by hand | `netlist/lawmote_open.sp` holds the whole circuit with VFB as a pin; `lawmote` ties VFB to VREF; `bench/stability.sp` instantiates lawmote_open and opens the loop with VLOOP | phase_margin 84.8–86.1° at tt, ss, ff (sign-off run) on the very netlist the top cell uses |
 | R16 | the start-up fault was planted where it is not simulated | `tests/faults/startup_sense_polarity.patch` makes the same slip in `netlist/lawmote_startup.sp` and in `layout/lawmote_ref.py`, `build = "make layout"` | caught by spec:startup on the extracted core (sign-off run: 30 µs, a lower bound, against 10 µs at every corner and temperature) |
 | R17 | post scripts ran python3 from PATH ("No module named spicelib" outside make) | post scripts run `tools/python`, which takes the project's `.venv` (or a python3 that has spicelib) and otherwise says to run `make venv` | `signoff sim signoff/lawmote.toml settle --corner tt` by hand after `make test`: runs (2026-12-25) |
-| R18 | VREF off the centre of its window (13 mV of margin at ff, −20 °C) | buffer level shift from six 2/0.67 µm segments (docs/design-notes.md, "VREF centring"); rows vref_typ and vref_corners; `make mismatch CORNER=ff` | VREF 0.599 V at tt, 0.531–0.666 V over corners and temperatures, margins 31 and 34 mV (sign-off run, extracted core) |
+| R18 | VREF off the centre of its window (13 mV of margin at ff, −20 °C) | buffer level shift from six 2/0.67 µm segments (docs/design-notes.md, "VREF centring"); rows vref_typ and vref_corners; `make mismatch CORNER=ff` | VREF 0.599 V at tt, 0.531–0.666 V over corners and temperatures, margins 31 and 34 mV (sign-off run, extracted core); 100 seeds at ff, 85 °C: 521.6–552.3 mV (σ 5.7 mV), at ss, −20 °C: 645.6–680.6 mV (σ 6.6 mV), every sample inside 0.50–0.70 V (`make mismatch CORNER=ff|ss`, docs/mismatch.md; the crossing ff_cold, −20 °C, gives 0.531 V nominal, docs/crossings.md) |
 | R19 | guesses on inner nets are dropped after extraction with only a warning | drift, line and stability decks guess only on top-cell nets and lawmote_ref's ports and labelled net VGN; ref_drift on its ports and the labelled VGN, xcore/vgc, xcore/vx, xsu/s; every such bench's post runs `lawmote.measure log`, which fails on "non-existent node" (`tests/test_measure.py::test_cli_log_on_ngspice`) | no guess lost (sign-off and drawn-block runs); a deliberately misspelt guess failed the drift run (design check, reverted); alive rows 44.7–48.9 nA |
 | R20 | the model's command bench could include the schematic of lawmote_ref and compare the model with it | not built: the model bench's decks are to include only `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` and the levels above the drawn block (`lawmote_open.sp`, `lawmote.sp`), guess only top-cell nets and print ibias_min_na (signoff/pending: model) | pending |
 | R21 | an X-mirror fault in the layout alone would fail LVS and lose inner names | not built: the slip is to be made in `netlist/lawmote_vref.sp` and in the layout script's X array alike, `fails = "spec:model_vref"` (signoff/pending: fault/mirror_x) | pending |
