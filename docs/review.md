@@ -1,6 +1,6 @@
 # Lawmote review table
 
-One line for each finding of the design reviews (R1–R12 of the plan, R13–R18 of the first circuit, R19–R23 of the plan for the drawn block and the model), with the test or run that shows it and its result. "Sign-off run" is `signoff run signoff/lawmote.toml` on 2026-12-25 with lawmote_ref simulated from its extracted layout and the bias bank, buffer and enable buffer from their schematics (the README's table); "drawn-block run" is `signoff run signoff/lawmote_ref.toml` on the same day. Rows R1–R12 first gave their results on the schematic; where the extracted figures differ they are given.
+One line for each finding of the design reviews (R1–R12 of the plan, R13–R18 of the first circuit, R19–R23 of the plan for the drawn block and the model), with the test or run that shows it and its result. "Sign-off run" is `signoff run signoff/lawmote.toml` on 2026-12-25 (last in `.ci/run` on a fresh clone of e1a3af5) with lawmote_ref simulated from its extracted layout and the bias bank, buffer and enable buffer from their schematics (the README's table); "drawn-block run" is `signoff run signoff/lawmote_ref.toml` on the same day. Rows R1–R12 first gave their results on the schematic; where the extracted figures differ they are given.
 
 | id | finding | test or run that shows it | result |
 |---|---|---|---|
@@ -16,7 +16,7 @@ One line for each finding of the design reviews (R1–R12 of the plan, R13–R18
 | R10 | settling budget: I0 ≈ 200 nA, tail ≥ 1.15 µA at ss, 85 °C | settle row at every corner and temperature; idd row | settle ≤ 1.82 µs (tt, −20 °C), idd 2.77 µA at tt: met on the extracted core (sign-off run) |
 | R11 | mismatch split | vref_sigma row (50 seeds in the sign-off); `make mismatch` runs 300 | 6.82 mV (50 seeds, sign-off run) and 6.58 mV (300 seeds, `make mismatch`, docs/mismatch.md), both on the extracted core: met; the target of 8 mV holds |
 | R12 | 27 °C must be a drift sweep point | `tests/test_measure.py::test_drift_sweep_checks` (a sweep without 27 °C, or without an end, raises); drift bench in 1 °C steps | passes |
-| R13 | enable overshoot (22 % at tt) from an unbounded start-up injector | settle bench prints overshoot_pct and q_wake_pc (`lawmote/measure.py`; `tests/test_measure.py::test_overshoot_of_a_second_order_step`, `::test_cli_settle_overshoot_and_wake_charge`); project row settle_overshoot; two attempts in docs/design-notes.md ("Enable overshoot") | bounded injector and faster release kept: overshoot 0.2–2.7 % on the schematic, 1.1–6.4 % on the extracted core (worst ff, −20 °C), row at the level met (≤ 7 %); the 5 % aim is missed at ff on the extracted core. settle 1.36–1.82 µs extracted (aim 1.2 µs missed); q_wake_pc 7.8–16.2 pC (schematic sims) |
+| R13 | enable overshoot (22 % at tt) from an unbounded start-up injector | settle bench prints overshoot_pct and q_wake_pc (`lawmote/measure.py`; `tests/test_measure.py::test_overshoot_of_a_second_order_step`, `::test_cli_settle_overshoot_and_wake_charge`); project row settle_overshoot; two attempts in docs/design-notes.md ("Enable overshoot") | bounded injector and faster release kept: overshoot 0.2–2.7 % on the schematic, 1.1–6.4 % on the extracted core (worst ff, −20 °C), row at the level met (≤ 7 %); the 5 % aim is missed at ff on the extracted core. settle 1.36–1.82 µs extracted (aim 1.2 µs missed); q_wake_pc 7.8–16.2 pC on the schematic (`signoff sim`), 8.6–16.9 pC on the extracted core (sign-off run) |
 | R14 | VR's hot rise at ff, thought a leakage path | design sweeps with each group of off devices removed and with device currents (docs/design-notes.md, "VR's hot rise at ff"); drift bench at ff; drawn-block row vr_drift | only the injector's off current (0.94 nA at ff, 85 °C) is leakage, 0.23 mV of the 2.7 mV rise; stacked injector. The rest is the core's curvature (I0 grows as T^2.48 then T^2.65), which the pair's moderate inversion shapes: a full EKV model follows it. vr_drift 48.3 / 67.2 / 116.6 ppm/°C (tt/ss/ff, drawn-block run, extracted) |
 | R15 | the stability deck copied the top cell by hand | `netlist/lawmote_open.sp` holds the whole circuit with VFB as a pin; `lawmote` ties VFB to VREF; `bench/stability.sp` instantiates lawmote_open and opens the loop with VLOOP | phase_margin 84.8–86.1° at tt, ss, ff (sign-off run) on the very netlist the top cell uses |
 | R16 | the start-up fault was planted where it is not simulated | `tests/faults/startup_sense_polarity.patch` makes the same slip in `netlist/lawmote_startup.sp` and in `layout/lawmote_ref.py`, `build = "make layout"` | caught by spec:startup on the extracted core (sign-off run: 30 µs, a lower bound, against 10 µs at every corner and temperature) |
@@ -26,4 +26,4 @@ One line for each finding of the design reviews (R1–R12 of the plan, R13–R18
 | R20 | the model's command bench could include the schematic of lawmote_ref and compare the model with it | not built: the model bench's decks are to include only `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` and the levels above the drawn block (`lawmote_open.sp`, `lawmote.sp`), guess only top-cell nets and print ibias_min_na (signoff/pending: model) | pending |
 | R21 | an X-mirror fault in the layout alone would fail LVS and lose inner names | not built: the slip is to be made in `netlist/lawmote_vref.sp` and in the layout script's X array alike, `fails = "spec:model_vref"` (signoff/pending: fault/mirror_x) | pending |
 | R22 | dummies not on one rail fail LVS | every dummy in `layout/lawmote_ref.py` has gate and both diffusions on its rail, a contact on every segment of a dummy stack | LVS match (drawn-block run) |
-| R23 | CI never draws the layout | `make check` depends on the file target build/gds/lawmote_ref.gds (`make layout`, from the script); the GDS is never committed | `.ci/run` on a fresh clone draws it before the sign-off (see the closing CI run) |
+| R23 | CI never draws the layout | `make check` depends on the file target build/gds/lawmote_ref.gds (`make layout`, from the script); the GDS is never committed | `.ci/run` on a fresh clone of e1a3af5 with an empty HOME drew it (70.84 × 26.46 µm) before the sign-off: green in 918 s, lawmote_ref SIGNOFF PASS, lawmote SIGNOFF OPEN with only model_vref open |
