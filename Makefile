@@ -9,6 +9,12 @@
 #   make layout                    draws build/gds/lawmote_ref.gds from layout/lawmote_ref.py
 #   make extract                   the drawn block's extracted netlist, build/extracted/lawmote_ref.spice
 #   make layout-png                docs/lawmote_ref_layout.png from the GDS
+#   make model CORNER=ff VDD=1.32 DUTY=1e-3
+#                                  the model at a corner (VDD empty: the corner's own): VREF(T),
+#                                  IBIAS, sigma, noise, threshold error over wake cycles and the
+#                                  average current at that duty, into build/model/CORNER.json
+#   make datasheet                 docs/datasheet.md, its plots and README's table, from the
+#                                  sign-off runs of make check and make model CORNER=tt
 SHELL   := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 PYTHON  ?= python3
@@ -22,6 +28,7 @@ CORNER  ?= tt
 TEMP    ?=
 VDD     ?=
 SAMPLES ?=
+DUTY    ?= 1e-3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GDS     := build/gds/lawmote_ref.gds
 ATARG   := $(if $(TEMP),--at temp=$(TEMP)) $(if $(VDD),--at vdd=$(VDD))
@@ -74,8 +81,13 @@ extract: $(GDS)
 layout-png: $(GDS)
 	klayout -zz -r layout/lawmote_ref_png.py
 
-model datasheet:
-	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
+model: venv $(GDS)
+	$(VENV)/bin/python -m lawmote.model report --corner $(CORNER) $(if $(VDD),--vdd $(VDD)) --duty $(DUTY)
+
+# After make check (the sign-off runs it reads); the model's record at tt is made afresh.
+datasheet: venv $(GDS)
+	$(MAKE) model CORNER=tt VDD= DUTY=$(DUTY)
+	$(VENV)/bin/python tools/datasheet.py
 
 clean:
 	rm -rf build spec

@@ -269,6 +269,24 @@ def _drift(args):
             ("slope_ppm_per_c", drift_slope_ppm_per_c(temp, v, *span))]
 
 
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+FIGURE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})\s*$")
+
+
+def printed(folder, logs=("run.log", "post.log"), pattern=FIGURE):
+    """{name: value} of every line a run printed as "name = number" (pattern's two groups)
+    in the logs of its folder that exist; a later line of the same name wins."""
+    found = {}
+    for name in logs:
+        path = Path(folder) / name
+        if path.is_file():
+            for line in path.read_text(errors="replace").splitlines():
+                m = pattern.match(line)
+                if m:
+                    found[m[1]] = float(m[2])
+    return found
+
+
 UNKNOWN_NODE = re.compile(r"on non-existent node\s*-?\s*(\S+)", re.IGNORECASE)
 
 

@@ -38,6 +38,9 @@ import time
 import tomllib
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))   # lawmote from the checkout
+from lawmote.measure import printed  # noqa: E402  (the one reader of a run's printed figures)
+
 import runstate
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -50,7 +53,6 @@ ORDER = ["tt", "ss", "ff"]
 BENCH = {"tt": "mismatch"}          # every other corner: settle
 SAMPLES = {"tt": 300}               # every other corner: 100
 
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 SEED = re.compile(r"^\.option seed=(\d+)", re.M)
 
 
@@ -119,15 +121,7 @@ def run(corner, samples, corners, rows):
 
 def figures(folder):
     """The figures one run printed: its deck's log, then its post script's (later names win)."""
-    found = {}
-    for name in ("run.log", "post.log"):
-        path = folder / name
-        if path.exists():
-            for line in path.read_text(errors="replace").splitlines():
-                m = FIGURE.match(line)
-                if m:
-                    found[m[1]] = float(m[2])
-    return found
+    return printed(folder, ("run.log", "post.log"))
 
 
 def samples_of(corner):
@@ -214,8 +208,8 @@ def section(corner, corners, rows):
     failed = sorted({n for n, _, f, _ in found if not all(k in f for k in need)}
                     | (set(range(1, asked + 1)) - {n for n, _, _, _ in found}))
     seeds = [s for n, _, f, s in found if all(k in f for k in need)]
-    printed = printed_lines(corner, asked)
-    said = [l for l in printed if l.startswith("row ")]
+    lines = printed_lines(corner, asked)
+    said = [l for l in lines if l.startswith("row ")]
     lib = ""
     if found and (found[0][1] / "run.sp").exists():
         m = re.search(r"cornerMOSlv\.lib (\S+)", (found[0][1] / "run.sp").read_text())

@@ -120,3 +120,21 @@ The drawn lawmote_ref (`layout/lawmote_ref.py`, `make layout`); "sign-off run" h
 - **Metal3 wires of row N2 meeting row N's (script check).** MK's source wire (VSS) came down 0.12 µm from row N's ENB gate wire, and a short device lifted to Metal3 has its source and gate wires 0.26 µm apart. Cause: every terminal of row N2 crosses row N on Metal3. Fix: rows that lift diffusions are drawn first, and each gate group takes its wire from the member farthest from the other nets' wires; the script stops on any remaining clash.
 - **A failed layout script built nothing and reported success.** `klayout -zz -r` exits 0, silently, on `SystemExit("...")`. Fix: the script raises its own exception, which klayout prints and exits 1 on, so `make layout` fails.
 - **The extracted block's operating point failed at ss, −20 °C** (ref_drift: gmin, source stepping and the transient fallback all failed; guesses on ports only). The schematic converged only by the transient fallback, whose first point was 0.53 mV short of settled (the next step moved VR by 0.63 mV, the following ones by 0.10 mV), which alone raised the ss box figure from 67 to 76 ppm/°C. Fix: guesses also on the labelled inner nets (VGN, xcore/vgc, xcore/vx, xsu/s) and `.option itl2=1000` in the deck: every corner's first point now converges in DC (gmin or source stepping), vr_drift 48.3 (tt), 67.2 (ss), 116.6 (ff) ppm/°C extracted (sign-off run).
+
+## Model against the extracted transistors
+
+The model (`lawmote/model.py`) against the whole circuit with lawmote_ref extracted, row model_vref (≤ 4 mV over −20..85 °C at tt, ss and ff; aim 2 mV). Each attempt is a run of the model's command bench, `signoff sim signoff/lawmote.toml model --corner C` (before the bench entered `signoff/lawmote.toml`: the same bench in a scratch configuration), on the extracted lawmote_ref. "VX", "I0" and "VGC" of the transistors were read from design sweeps of the schematic core with an ammeter in M3's and M8's drains, outside the project.
+
+- **Attempt 1: one sweep a device, source at VSS.** 58 mV at tt. The model's I0 was 388 nA against 229 nA. Cause: the stacked unit was swept only as a diode; M7 works in triode (drain at VX, 62–93 mV) and M6 with its source on VX, and this kit's devices follow the bulk-referenced relations only near the source voltage they were swept at: an 8/4 µm device's weak-inversion current falls by 0.075 for 75 mV of source voltage, not by exp(−VS/Ut) = 0.055, and M6's current at its real VGC and VX was 0.61–0.73 of the model's. Fix: each device swept as the circuit uses it: M6 with its source at 50 and 100 mV (the parameters taken between them at the model's VX), M7 with its drain at VX, M9 as its two units in series, M1 with its source on VX, the buffer's inputs with their upper devices and sources on the tail.
+- **Attempt 2: M1's drain, the mirror and the buffer's drains.** 8.3 mV at tt, then 2.1 mV; hot, VX was 2.2 mV low. Cause: M1's drain-induced threshold shift (VX rose from 69.5 to 79.2 mV as M1's drain went from 0.15 to 0.6 V in a fixture of the pair at 227 nA: about 27 mV/V even at L = 4 µm); the cascode MC1 holds D1 at 0.32–0.40 V over temperature. Fix: M1 swept at two drain-source voltages (0.2 and 0.4 V) and MC1 swept with its source near D1, so the model finds D1 = VGC − VGS(MC1) and takes M1 between the two; the PMOS unit swept at two drain voltages, so every mirror output (M4, M5, M8, the bias bank's units) carries its ratio at its own drain voltage; the buffer's inputs swept at two drain voltages and taken at their own drains (VREF, and the buffer mirror's diode).
+- **Attempt 3: M7's triode fit jittered.** The model's I0 stepped by up to 10 % between neighbouring temperatures (3–4 mV of VR). Cause: a triode sweep shows no saturated weak-inversion plateau, so its slope factor n was ill-determined (1.59 to 1.28 over temperature against 1.51 to 1.38 for the same unit saturated). Fix: M7's sweeps take n from M6's saturated sweep and fit VT0 and IS only; each device is fitted over the inversion range it works in (for example M6 and M9 over IC 0.2–8, the pair's M1 over 0.002–0.2).
+- **Result of attempt 3** (model bench on the extracted core, in `signoff run signoff/lawmote.toml`): largest |model − transistors| 1.52 mV at tt, 3.43 mV at ss and 3.40 mV at ff: the row met at every corner, the aim of 2 mV at tt only. At ss, −20 °C VR was 3.1 mV high. Cause: M7's current at the transistors' own VGC and VX (design sweep, schematic core) was 2.3 % high at ss, −20 °C and 1.1 % at ff, −20 °C, while every other device was within 0.5 %; I0 moves 6 % per 1 mV of the self-cascode's VX, so a 1 % error in M7 moves VR by about 1.5 mV. M7's sweeps were fitted over IC 0.5–20, far wider than its forward end's 2.5–6.
+- **Attempt 4: M7 fitted where it works.** M7's sweeps fitted over IC 2–8 (M7's current error at those points: 0.0 % at ss, −20 °C, 0.2 % at ff, −20 °C), and the pair's diode M2 over IC 0.01–30 (its VX at the transistors' I0 within 0.4 mV). Scratch runs of the model bench on the extracted core: 0.59 mV at tt, 1.11 mV at ss, 1.80 mV at ff; VR within 0.9 mV everywhere, the rest the buffer's level shift at ff (the model 0.7–1.1 mV low). The aim of 2 mV is met at every corner; the sign-off run's figures are in the README's table.
+
+## Noise bench
+
+`bench/noise.sp` (`.noise` of the whole circuit, lawmote_ref extracted; run by `make model` through `noise/lawmote_noise.toml`, outside CI).
+
+- **A second operating point failed at ss, −20 °C** ("timestep too small" after the `op`). Cause: ngspice kept the first solution's state for the noise analysis's own operating point. Fix: `reset` between `op` and `noise`.
+- **The spectrum was empty.** `.noise` saves nothing under a `.save` list. Fix: `save all` before it.
+- **`.noise` refused to run.** It needs an AC value on its input source, and ngspice refuses it under KLU. Fix: `VDD … AC 1` and `.options sparse`.

@@ -1,10 +1,10 @@
 # Lawmote review table
 
-One line for each finding of the design reviews (R1–R12 of the plan, R13–R18 of the first circuit, R19–R23 of the plan for the drawn block and the model), with the test or run that shows it and its result. "Sign-off run" is `signoff run signoff/lawmote.toml` on 2026-12-25 (last in `.ci/run` on a fresh clone of e1a3af5) with lawmote_ref simulated from its extracted layout and the bias bank, buffer and enable buffer from their schematics (the README's table); "drawn-block run" is `signoff run signoff/lawmote_ref.toml` on the same day. Rows R1–R12 first gave their results on the schematic; where the extracted figures differ they are given.
+One line for each finding of the design reviews (R1–R12 of the plan, R13–R18 of the first circuit, R19–R23 of the plan for the drawn block and the model), with the test or run that shows it and its result. "Sign-off run of the model" is `signoff run signoff/lawmote.toml` on 2026-12-25 with the model bench and the X-mirror fault in it (SIGNOFF PASS; its figures are in the README's table and `docs/datasheet.md`). "Sign-off run" is `signoff run signoff/lawmote.toml` on 2026-12-25 (last in `.ci/run` on a fresh clone of e1a3af5) with lawmote_ref simulated from its extracted layout and the bias bank, buffer and enable buffer from their schematics (the README's table); "drawn-block run" is `signoff run signoff/lawmote_ref.toml` on the same day. Rows R1–R12 first gave their results on the schematic; where the extracted figures differ they are given.
 
 | id | finding | test or run that shows it | result |
 |---|---|---|---|
-| R1 | VREF level needs the stacked short-segment unit | rows vref_typ and vref_corners (settle bench, every corner and temperature); the model's extraction of the unit is not built yet | vref_typ 0.599 V at tt, vref_corners 0.531–0.666 V, drift 41.0 / 55.9 / 109.3 ppm/°C (tt/ss/ff): met on the extracted core (sign-off run). The unit's own flat point lies below 0.55 V; the buffer's threshold-difference input pair adds 64 mV (docs/design-notes.md, "VREF level against drift", "VREF centring") |
+| R1 | VREF level needs the stacked short-segment unit | rows vref_typ and vref_corners (settle bench, every corner and temperature); the model bench's extraction sweeps of the stacked unit as M6, M7 and M9 use it (`lawmote/model.py`) | vref_typ 0.599 V at tt, vref_corners 0.531–0.666 V, drift 41.0 / 55.9 / 109.3 ppm/°C (tt/ss/ff): met on the extracted core (sign-off run). The unit's own flat point lies below 0.55 V; the buffer's threshold-difference input pair adds 64 mV (docs/design-notes.md, "VREF level against drift", "VREF centring") |
 | R2 | the start-up figure must never be negative | `tests/test_measure.py::test_settled_at_the_edge_gives_zero` (already in band at the edge gives 0) | passes; the startup row gives 0 µs at every corner on the healthy circuit |
 | R3 | the buffer's loop must be openable | `lawmote_buf` has the port VFB, `lawmote` ties it to VREF; bench `stability` opens it with VLOOP in series | phase_margin 84.7–85.9° at tt, ss, ff: met |
 | R4 | power-down polarity | every PMOS pull-up takes ENI, every NMOS pull-down ENB (netlists); settle bench prints idd_off_na before the first edge | iddq_off 11.3 nA at ff, 85 °C (stretch ≤ 20): met on the extracted core (sign-off run); VREF ≤ 7 µV while off and 0.45 µs into the drop-out at every point (settle.raw of the first schematic sign-off run; not read again) |
@@ -12,18 +12,18 @@ One line for each finding of the design reviews (R1–R12 of the plan, R13–R18
 | R6 | a DC or AC sweep in the zero-current state must fail | project rows drift_alive, line_alive, stability_alive (ibias_min_na ≥ 29 nA) | 44.7–48.9 nA on the extracted core: met (sign-off run). The first full run caught ss landing in the zero state (−0.0004 nA), fixed with the start-up's arming capacitor |
 | R7 | a dead core must not pass the startup row | `tests/test_measure.py::test_dead_or_stuck_output_raises` and `::test_cli_settle_dead_as_span`; project rows startup_vref, startup_ibias, settle_dead; planted fault `tests/faults/startup_sense_polarity.patch` with `fails = "spec:startup"` | the fault is caught at every corner (30 µs, a lower bound, against 10 µs) |
 | R8 | re-enable after a short drop-out must start armed | settle bench: second EN edge after a 0.5 µs drop-out; t_reenable_us at every corner and temperature | settle row (worse edge) 1.36–1.82 µs on the extracted core (sign-off run): met; on the schematic the re-enable edge is at most 0.40 µs slower than the cold edge (tt, 27 °C: 1.41 against 1.01 µs, `signoff sim` settle) |
-| R9 | the X-mirror fault must be planted where it is simulated | not built: waits for the model (signoff/pending: fault/mirror_x); lawmote_ref is drawn, so the slip goes in `netlist/lawmote_vref.sp` and in the layout script's X array | pending |
+| R9 | the X-mirror fault must be planted where it is simulated | `tests/faults/mirror_x_short.patch`: M8 one PMOS unit short in `netlist/lawmote_vref.sp` and in the layout script's PMOS array alike, `build = "make layout"`, `fails = "spec:model_vref"` in `signoff/lawmote.toml` | caught by model_vref on the extracted core at every corner: 17.2–18.6 mV against 4 (sign-off run of the model) |
 | R10 | settling budget: I0 ≈ 200 nA, tail ≥ 1.15 µA at ss, 85 °C | settle row at every corner and temperature; idd row | settle ≤ 1.82 µs (tt, −20 °C), idd 2.77 µA at tt: met on the extracted core (sign-off run) |
 | R11 | mismatch split | vref_sigma row (50 seeds in the sign-off); `make mismatch` runs 300 | 6.82 mV (50 seeds, sign-off run) and 6.58 mV (300 seeds, `make mismatch`, docs/mismatch.md), both on the extracted core: met; the target of 8 mV holds |
 | R12 | 27 °C must be a drift sweep point | `tests/test_measure.py::test_drift_sweep_checks` (a sweep without 27 °C, or without an end, raises); drift bench in 1 °C steps | passes |
 | R13 | enable overshoot (22 % at tt) from an unbounded start-up injector | settle bench prints overshoot_pct and q_wake_pc (`lawmote/measure.py`; `tests/test_measure.py::test_overshoot_of_a_second_order_step`, `::test_cli_settle_overshoot_and_wake_charge`); project row settle_overshoot; two attempts in docs/design-notes.md ("Enable overshoot") | bounded injector and faster release kept: overshoot 0.2–2.7 % on the schematic, 1.1–6.4 % on the extracted core (worst ff, −20 °C), row at the level met (≤ 7 %); the 5 % aim is missed at ff on the extracted core. settle 1.36–1.82 µs extracted (aim 1.2 µs missed); q_wake_pc 7.8–16.2 pC on the schematic (`signoff sim`), 8.6–16.9 pC on the extracted core (sign-off run) |
-| R14 | VR's hot rise at ff, thought a leakage path | design sweeps with each group of off devices removed and with device currents (docs/design-notes.md, "VR's hot rise at ff"); drift bench at ff; drawn-block row vr_drift | only the injector's off current (0.94 nA at ff, 85 °C) is leakage, 0.23 mV of the 2.7 mV rise; stacked injector. The rest is the core's curvature (I0 grows as T^2.48 then T^2.65), which the pair's moderate inversion shapes: a full EKV model follows it. vr_drift 48.3 / 67.2 / 116.6 ppm/°C (tt/ss/ff, drawn-block run, extracted) |
+| R14 | VR's hot rise at ff, thought a leakage path | design sweeps with each group of off devices removed and with device currents (docs/design-notes.md, "VR's hot rise at ff"); drift bench at ff; drawn-block row vr_drift | only the injector's off current (0.94 nA at ff, 85 °C) is leakage, 0.23 mV of the 2.7 mV rise; stacked injector. The rest is the core's curvature (I0 grows as T^2.48 then T^2.65), which the pair's moderate inversion shapes. The model, with the full charge relation and each device swept as it is used, follows it: at ff, 85 °C it is 1.8 mV below the transistors (row model_vref 1.79 mV at ff, sign-off run of the model). vr_drift 48.3 / 67.2 / 116.6 ppm/°C (tt/ss/ff, drawn-block run, extracted) |
 | R15 | the stability deck copied the top cell by hand | `netlist/lawmote_open.sp` holds the whole circuit with VFB as a pin; `lawmote` ties VFB to VREF; `bench/stability.sp` instantiates lawmote_open and opens the loop with VLOOP | phase_margin 84.8–86.1° at tt, ss, ff (sign-off run) on the very netlist the top cell uses |
 | R16 | the start-up fault was planted where it is not simulated | `tests/faults/startup_sense_polarity.patch` makes the same slip in `netlist/lawmote_startup.sp` and in `layout/lawmote_ref.py`, `build = "make layout"` | caught by spec:startup on the extracted core (sign-off run: 30 µs, a lower bound, against 10 µs at every corner and temperature) |
 | R17 | post scripts ran python3 from PATH ("No module named spicelib" outside make) | post scripts run `tools/python`, which takes the project's `.venv` (or a python3 that has spicelib) and otherwise says to run `make venv` | `signoff sim signoff/lawmote.toml settle --corner tt` by hand after `make test`: runs (2026-12-25) |
 | R18 | VREF off the centre of its window (13 mV of margin at ff, −20 °C) | buffer level shift from six 2/0.67 µm segments (docs/design-notes.md, "VREF centring"); rows vref_typ and vref_corners; `make mismatch CORNER=ff` | VREF 0.599 V at tt, 0.531–0.666 V over corners and temperatures, margins 31 and 34 mV (sign-off run, extracted core); 100 seeds at ff, 85 °C: 521.6–552.3 mV (σ 5.7 mV), at ss, −20 °C: 645.6–680.6 mV (σ 6.6 mV), every sample inside 0.50–0.70 V (`make mismatch CORNER=ff|ss`, docs/mismatch.md; the crossing ff_cold, −20 °C, gives 0.531 V nominal, docs/crossings.md) |
 | R19 | guesses on inner nets are dropped after extraction with only a warning | drift, line and stability decks guess only on top-cell nets and lawmote_ref's ports and labelled net VGN; ref_drift on its ports and the labelled VGN, xcore/vgc, xcore/vx, xsu/s; every such bench's post runs `lawmote.measure log`, which fails on "non-existent node" (`tests/test_measure.py::test_cli_log_on_ngspice`) | no guess lost (sign-off and drawn-block runs); a deliberately misspelt guess failed the drift run (design check, reverted); alive rows 44.7–48.9 nA |
-| R20 | the model's command bench could include the schematic of lawmote_ref and compare the model with it | not built: the model bench's decks are to include only `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` and the levels above the drawn block (`lawmote_open.sp`, `lawmote.sp`), guess only top-cell nets and print ibias_min_na (signoff/pending: model) | pending |
-| R21 | an X-mirror fault in the layout alone would fail LVS and lose inner names | not built: the slip is to be made in `netlist/lawmote_vref.sp` and in the layout script's X array alike, `fails = "spec:model_vref"` (signoff/pending: fault/mirror_x) | pending |
+| R20 | the model's command bench could include the schematic of lawmote_ref and compare the model with it | the model bench (`lawmote/model.py`, `model` in `signoff/lawmote.toml`, `cell` listing lawmote_ref, lawmote_bias, lawmote_buf, lawmote_en) writes its decks itself: the extraction deck includes only `$SIGNOFF_HEADER`, the circuit deck only `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST`, `netlist/lawmote_open.sp` and `netlist/lawmote.sp`, with guesses only on VGP, VR and VREF (`tests/test_model.py::test_the_circuit_deck_includes_only_the_header_the_cells_and_the_levels_above`); it fails on a guess at a missing node; it prints ibias_min_na, held by the project row model_alive | model_vref 0.59 / 1.11 / 1.79 mV at tt / ss / ff and model_alive 44.7–47.6 nA, on the extracted core (sign-off run of the model); the X fault is caught by the ratio (R21), with model_alive's IBIAS still running (41 nA in a scratch run of the fault at tt) |
+| R21 | an X-mirror fault in the layout alone would fail LVS and lose inner names | the slip is made in `netlist/lawmote_vref.sp` (m=5 → 4) and in the layout script's array (one X unit fewer) alike; `signoff run signoff/lawmote_ref.toml --only drc,lvs` on a patched copy | DRC and LVS pass on the patched copy (area unchanged, 1874.6 µm²); the fault is caught by spec:model_vref, 17.2–18.6 mV (sign-off run of the model) |
 | R22 | dummies not on one rail fail LVS | every dummy in `layout/lawmote_ref.py` has gate and both diffusions on its rail, a contact on every segment of a dummy stack | LVS match (drawn-block run) |
 | R23 | CI never draws the layout | `make check` depends on the file target build/gds/lawmote_ref.gds (`make layout`, from the script); the GDS is never committed | `.ci/run` on a fresh clone of e1a3af5 with an empty HOME drew it (70.84 × 26.46 µm) before the sign-off: green in 918 s, lawmote_ref SIGNOFF PASS, lawmote SIGNOFF OPEN with only model_vref open |
