@@ -9,9 +9,9 @@ Every figure names its run and its source: **extracted core** is the whole circu
 
 ## Runs
 
-- `lawmote`: signoff run signoff/lawmote.toml (`build/signoff/lawmote`, values.csv of 2026-12-25 12:11 UTC); verdict PASS; lawmote_ref from its extracted layout (capacitance), lawmote_bias, lawmote_buf, lawmote_en from their schematic netlists; the files it read are unchanged in the checkout.
-- `lawmote_ref`: signoff run signoff/lawmote_ref.toml (`build/signoff/lawmote_ref`, values.csv of 2026-12-25 12:15 UTC); verdict PASS; lawmote_ref from its extracted layout (capacitance) alone; the files it read are unchanged in the checkout.
-- The checkout's commit when this was generated: 752b65c with uncommitted changes to Makefile, docs/design-notes.md, docs/review.md, lawmote/measure.py, signoff/lawmote.toml, signoff/pending, tools/mismatch.py, tools/results_table.py (a sign-off run records no commit; the inputs each run read are compared with the checkout above).
+- `lawmote`: signoff run signoff/lawmote.toml (`build/signoff/lawmote`, values.csv of 2026-12-25 12:39 UTC); verdict PASS; lawmote_ref from its extracted layout (capacitance), lawmote_bias, lawmote_buf, lawmote_en from their schematic netlists; the files it read are unchanged in the checkout.
+- `lawmote_ref`: signoff run signoff/lawmote_ref.toml (`build/signoff/lawmote_ref`, values.csv of 2026-12-25 12:42 UTC); verdict PASS; lawmote_ref from its extracted layout (capacitance) alone; the files it read are unchanged in the checkout.
+- The checkout's commit when this was generated: 8dea21e (a sign-off run records no commit; the inputs each run read are compared with the checkout above).
 - The model at tt: `build/model/tt.json` (`make model CORNER=tt`), 1.2 V, duty 0.001.
 
 ## Pins (top cell `lawmote`, `netlist/lawmote.sp`)
@@ -74,7 +74,7 @@ Every locked row of the specification (`signoff/lawmote.limits.toml`, `signoff/l
 
 ## Supply current and charge per wake over temperature
 
-From the settle bench of signoff run signoff/lawmote.toml (`build/signoff/lawmote`, values.csv of 2026-12-25 12:11 UTC), extracted core: EN through 1 kΩ with a 1 ns edge, VREF into 2 pF, IBIAS into 0.5 V, TRIM at code 4. The on current excludes the delivered IBIAS; the charge is drawn from VDD over the 3 µs after the first EN edge, the delivered IBIAS included; the off current is taken before that edge.
+From the settle bench of signoff run signoff/lawmote.toml (`build/signoff/lawmote`, values.csv of 2026-12-25 12:39 UTC), extracted core: EN through 1 kΩ with a 1 ns edge, VREF into 2 pF, IBIAS into 0.5 V, TRIM at code 4. The on current excludes the delivered IBIAS; the charge is drawn from VDD over the 3 µs after the first EN edge, the delivered IBIAS included; the off current is taken before that edge.
 
 | corner | temp (°C) | supply current, on (µA) | charge per wake, 3 µs (pC) | supply current, off (nA) | EN to 1 %, from off (µs) | after a 0.5 µs drop-out (µs) | overshoot (%) | dead edges |
 |---|---|---|---|---|---|---|---|---|
@@ -113,7 +113,7 @@ The wake entries are printed as the model file names them (`wake`): the wake-to-
 
 ![vref](datasheet_vref_temp.png)
 
-VREF against temperature at each corner: solid, the drift bench's DC sweep in 1 °C steps (transistors, extracted core, signoff run signoff/lawmote.toml (`build/signoff/lawmote`, values.csv of 2026-12-25 12:11 UTC)); dashed, the model's sweep; below, model minus transistors at the model bench's temperatures, with the row model_vref's limit of ±4 mV (source model; the model bench's transistors: whole circuit (lawmote_open, lawmote) on the sign-off's cells: lawmote_ref as $SIGNOFF_NETLIST gives it, DC sweep -20..85 C; the model: `lawmote/model.py`). Largest |model − transistors|: tt 0.59 mV, ss 1.11 mV, ff 1.79 mV.
+VREF against temperature at each corner: solid, the drift bench's DC sweep in 1 °C steps (transistors, extracted core, signoff run signoff/lawmote.toml (`build/signoff/lawmote`, values.csv of 2026-12-25 12:39 UTC)); dashed, the model's sweep; below, model minus transistors at the model bench's temperatures, with the row model_vref's limit of ±4 mV (source model; the model bench's transistors: whole circuit (lawmote_open, lawmote) on the sign-off's cells: lawmote_ref as $SIGNOFF_NETLIST gives it, DC sweep -20..85 C; the model: `lawmote/model.py`). Largest |model − transistors|: tt 0.59 mV, ss 1.11 mV, ff 1.79 mV.
 
 | temp (°C) | tt model (mV) | tt transistors (mV) | tt VR model (mV) | tt IBIAS model (nA) | ss model (mV) | ss transistors (mV) | ss VR model (mV) | ss IBIAS model (nA) | ff model (mV) | ff transistors (mV) | ff VR model (mV) | ff IBIAS model (nA) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -130,7 +130,7 @@ VREF against temperature at each corner: solid, the drift bench's DC sweep in 1 
 
 ![enable](datasheet_enable.png)
 
-VREF and the supply current after EN rises from the off state at 27 °C at each corner (settle bench, signoff run signoff/lawmote.toml (`build/signoff/lawmote`, values.csv of 2026-12-25 12:11 UTC), extracted core); the dotted line is the settle row's 3 µs. Settling times at every temperature are in the table above.
+VREF and the supply current after EN rises from the off state at 27 °C at each corner (settle bench, signoff run signoff/lawmote.toml (`build/signoff/lawmote`, values.csv of 2026-12-25 12:39 UTC), extracted core); the dotted line is the settle row's 3 µs. Settling times at every temperature are in the table above.
 
 ## Mismatch
 
@@ -145,13 +145,13 @@ VREF and the supply current after EN rises from the off state at 27 °C at each 
 
 ![pm](datasheet_phase_margin.png)
 
-Loop phase margin and unity-gain frequency of the buffer with 2 pF at each corner (stability bench, loop opened at VFB, signoff run signoff/lawmote.toml (`build/signoff/lawmote`, values.csv of 2026-12-25 12:11 UTC), extracted core); the dotted line is the row phase_margin's limit.
+Loop phase margin and unity-gain frequency of the buffer with 2 pF at each corner (stability bench, loop opened at VFB, signoff run signoff/lawmote.toml (`build/signoff/lawmote`, values.csv of 2026-12-25 12:39 UTC), extracted core); the dotted line is the row phase_margin's limit.
 
 ## IBIAS over the trim codes
 
 ![trim](datasheet_ibias_trim.png)
 
-IBIAS into 0.5 V at each trim code, each held 3 µs and read over its last 0.5 µs (trim bench, signoff run signoff/lawmote.toml (`build/signoff/lawmote`, values.csv of 2026-12-25 12:11 UTC), extracted core); dashed, the nominal 50 nA·(4 + code)/8.
+IBIAS into 0.5 V at each trim code, each held 3 µs and read over its last 0.5 µs (trim bench, signoff run signoff/lawmote.toml (`build/signoff/lawmote`, values.csv of 2026-12-25 12:39 UTC), extracted core); dashed, the nominal 50 nA·(4 + code)/8.
 
 | corner | code 0 | code 1 | code 2 | code 3 | code 4 | code 5 | code 6 | code 7 |
 |---|---|---|---|---|---|---|---|---|
@@ -163,7 +163,7 @@ IBIAS into 0.5 V at each trim code, each held 3 µs and read over its last 0.5 �
 
 ![lawmote_ref layout](lawmote_ref_layout.png)
 
-lawmote_ref (core, start-up and Vref branch), drawn by `layout/lawmote_ref.py`; the picture is `docs/lawmote_ref_layout.png` (`make layout-png`). In signoff run signoff/lawmote_ref.toml (`build/signoff/lawmote_ref`, values.csv of 2026-12-25 12:15 UTC): DRC pass, LVS pass; its row vr_drift is in the table above (source extracted).
+lawmote_ref (core, start-up and Vref branch), drawn by `layout/lawmote_ref.py`; the picture is `docs/lawmote_ref_layout.png` (`make layout-png`). In signoff run signoff/lawmote_ref.toml (`build/signoff/lawmote_ref`, values.csv of 2026-12-25 12:42 UTC): DRC pass, LVS pass; its row vr_drift is in the table above (source extracted).
 
 ## Open items
 
