@@ -30,7 +30,9 @@ VDD     ?=
 SAMPLES ?=
 DUTY    ?= 1e-3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-GDS     := build/gds/lawmote_ref.gds
+LEAVES  := lawmote_ref lawmote_buf lawmote_bias lawmote_en
+LEAF_GDS := $(LEAVES:%=build/gds/%.gds)
+GDS     := $(LEAF_GDS)
 ATARG   := $(if $(TEMP),--at temp=$(TEMP)) $(if $(VDD),--at vdd=$(VDD))
 
 .PHONY: all bench mismatch crossings test check venv layout extract layout-png model datasheet clean
@@ -68,10 +70,12 @@ check: test $(GDS)
 	done
 	@echo "== signoff/pending (open items, each with its reason)"; cat signoff/pending
 
-# The drawn block: the GDS is never committed, so CI draws it before the sign-off.
-$(GDS): layout/lawmote_ref.py
+# The drawn blocks: the GDS is never committed, so CI draws it before the sign-off. Each leaf
+# is a file target on its script and on the shared drawing helpers.
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
+$(LEAF_GDS): build/gds/%.gds: layout/%.py layout/lawmote_draw.py
 	mkdir -p $(dir $@)
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/lawmote_ref.py
+	$(KLAYOUT) layout/$*.py
 
 layout: $(GDS)
 

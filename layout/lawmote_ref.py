@@ -26,71 +26,16 @@
 # The start-up and power-down devices are one table (SMALL) further down: a changed device
 # list is an edit there (and in ARRAY for the sense device, MIM_W for the capacitor).
 import os
+import sys
 
-import pya as db
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from lawmote_draw import Block, LayoutError  # noqa: E402  (the shared drawing helpers)
 
 OUT = "build/gds/lawmote_ref.gds"
 
-
-class LayoutError(Exception):
-    """A slip that the script itself can see (klayout exits 1 and prints it)."""
-
-
-ly = db.Layout()
-ly.dbu = 0.001
-ly.technology_name = "sg13g2"
-top = ly.create_cell("lawmote_ref")
-
-L = {name: ly.layer(num, dt) for name, (num, dt) in {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
-    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
-    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
-    "TopVia1": (125, 0), "TopMetal1": (126, 0),
-    "Metal1.text": (8, 25), "Metal2.text": (10, 25)}.items()}
-
-
-def box(layer, x1, y1, x2, y2):
-    top.shapes(L[layer]).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def square(layer, x, y, size):
-    box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-
-def contacts(x1, y1, x2, y2):
-    """A row or column of 0.16 um contacts at 0.34 um pitch, centred in the box given."""
-    nx = max(1, int((x2 - x1 - 0.16) / 0.34 + 1e-6) + 1)
-    ny = max(1, int((y2 - y1 - 0.16) / 0.34 + 1e-6) + 1)
-    x0 = (x1 + x2) / 2 - (nx - 1) * 0.17
-    y0 = (y1 + y2) / 2 - (ny - 1) * 0.17
-    for i in range(nx):
-        for j in range(ny):
-            square("Cont", x0 + 0.34 * i, y0 + 0.34 * j, 0.16)
-
-
-def via12(x, y):
-    """Metal1 to Metal2: pads big enough for the minimum areas (M1 0.09, M2 0.144 um2)."""
-    square("Metal1", x, y, 0.31)
-    square("Via1", x, y, 0.19)
-    square("Metal2", x, y, 0.39)
-
-
-def via23(x, y):
-    square("Via2", x, y, 0.19)
-    square("Metal2", x, y, 0.39)
-    square("Metal3", x, y, 0.39)
-
-
-def pcell(kind, **params):
-    """One IHP PCell from SG13_dev; sizes as strings ('2u'), as the library wants them."""
-    cell = ly.create_cell(kind, "SG13_dev", {k: (f"{v}u" if k in ("w", "l") else v) for k, v in params.items()})
-    if cell is None:
-        raise LayoutError(f"PCell {kind} not found: run in klayout with KLAYOUT_PATH set to the kit")
-    return cell
-
-
-def place(cell, x, y, rot=0):
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DCplxTrans(1, rot, False, x, y)))
+blk = Block("lawmote_ref")
+box, square, contacts, via12, via23 = blk.box, blk.square, blk.contacts, blk.via12, blk.via23
+pcell, place, ptap = blk.pcell, blk.place, blk.ptap
 
 
 # ---------------------------------------------------------------------------------------
@@ -148,15 +93,6 @@ def up_to_m3(x, y, net):
 # Band A: the substrate-tie rail. P+ active under a Metal1 rail the width of the block;
 # the P pair's M2 source and its dummies drop straight onto it.
 RAIL_A = (0.15, 0.61)  # Metal1
-
-
-def ptap(x1, y1, x2, y2):
-    """Substrate tie: P+ active (pSD 0.1 um over it) with a row of contacts, Metal1 over."""
-    box("Activ", x1, y1, x2, y2)
-    box("pSD", x1 - 0.1, y1 - 0.1, x2 + 0.1, y2 + 0.1)
-    contacts(x1 + 0.07, y1 + 0.07, x2 - 0.07, y2 - 0.07)
-    box("Metal1", x1 - 0.05, y1 - 0.05, x2 + 0.05, y2 + 0.05)
-
 
 ptap(0.40, 0.20, 70.90, 0.56)
 
@@ -536,24 +472,11 @@ LABELS = {"VDD": "VDD", "VSS": "VSS", "ENI": "ENI", "ENB": "ENB", "VGP": "VGP", 
           "VGN": "VGN", "VGC": "xcore/vgc", "VX": "xcore/vx", "S": "xsu/s"}
 for net, text in LABELS.items():
     if net == "VSS":
-        top.shapes(L["Metal1.text"]).insert(db.DText(text, db.DTrans(35.0, 0.38)))
+        blk.label("Metal1", text, 35.0, 0.38)
     else:
         xl_ = (min(track_x[net]) + max(track_x[net])) / 2
-        top.shapes(L["Metal2.text"]).insert(db.DText(text, db.DTrans(xl_, TRACK_Y[net])))
+        blk.label("Metal2", text, xl_, TRACK_Y[net])
 
 # ---------------------------------------------------------------------------------------
-# One flat cell: flatten the PCells and drop the layers that are no mask and that Magic
-# would read (the PCells' pin shapes, and the PMOS's Substrate marker 40/0, which Magic
-# takes for a cut in the substrate).
-top.flatten(True)
-for num, dt in ((40, 0), (8, 2), (5, 2)):
-    li = ly.find_layer(num, dt)
-    if li is not None:
-        top.shapes(li).clear()
-for cell in list(ly.each_cell()):
-    if cell.cell_index() != top.cell_index():
-        ly.delete_cell(cell.cell_index())
-os.makedirs(os.path.dirname(OUT), exist_ok=True)
-ly.write(OUT)
-bb = top.dbbox()
-print(f"wrote {OUT}: {bb.width():.2f} x {bb.height():.2f} um = {bb.width() * bb.height():.0f} um2")
+# One flat cell, written.
+blk.write(OUT)
