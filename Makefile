@@ -6,9 +6,13 @@
 #   make crossings                 the corner crossings, each bench once, into docs/crossings.md (not in CI)
 #   make test                      the measurement code's tests
 #   make check                     what CI runs: tests, signoff run on every configuration, pending list
-#   make layout                    draws build/gds/lawmote_ref.gds from layout/lawmote_ref.py
-#   make extract                   the drawn block's extracted netlist, build/extracted/lawmote_ref.spice
-#   make layout-png                docs/lawmote_ref_layout.png from the GDS
+#   make layout                    draws every leaf (build/gds/lawmote_{ref,buf,bias,en}.gds from
+#                                  layout/lawmote_*.py), the assembled top build/gds/lawmote.gds
+#                                  and its LEF build/lef/lawmote.lef (layout/lawmote.py)
+#   make extract                   every drawn cell's extracted netlist, build/extracted/CELL.spice
+#   make wires                     the wiring between the blocks alone (top less leaves), which the
+#                                  whole-circuit benches add: build/wires/lawmote_wires.sp
+#   make layout-png                docs/lawmote_layout.png and docs/lawmote_ref_layout.png
 #   make model CORNER=ff VDD=1.32 DUTY=1e-3
 #                                  the model at a corner (VDD empty: the corner's own): VREF(T),
 #                                  IBIAS, sigma, noise, threshold error over wake cycles and the
@@ -32,10 +36,13 @@ DUTY    ?= 1e-3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LEAVES  := lawmote_ref lawmote_buf lawmote_bias lawmote_en
 LEAF_GDS := $(LEAVES:%=build/gds/%.gds)
-GDS     := $(LEAF_GDS)
+TOP_GDS := build/gds/lawmote.gds
+LEF     := build/lef/lawmote.lef
+WIRES   := build/wires/lawmote_wires.sp
+GDS     := $(LEAF_GDS) $(TOP_GDS) $(LEF)
 ATARG   := $(if $(TEMP),--at temp=$(TEMP)) $(if $(VDD),--at vdd=$(VDD))
 
-.PHONY: all bench mismatch crossings test check venv layout extract layout-png model datasheet clean
+.PHONY: all bench mismatch crossings test check venv layout extract wires layout-png model datasheet clean
 
 all: check
 
@@ -46,23 +53,23 @@ $(VENV)/.done: requirements.txt
 
 venv: $(VENV)/.done
 
-bench: venv $(GDS)
+bench: venv $(WIRES)
 	signoff sim signoff/lawmote.toml $(BENCH) --corner $(CORNER) $(ATARG)
 
 # Fixed-seed mismatch at CORNER, on the extracted core: the samples' summary replaces that
 # corner's section of docs/mismatch.md (SAMPLES empty: 300 at tt, 100 at ss and ff).
-mismatch: venv $(GDS)
+mismatch: venv $(WIRES)
 	$(VENV)/bin/python tools/mismatch.py run $(CORNER) $(SAMPLES)
 
 # The corner crossings of crossings/lawmote_crossings.toml (outside signoff/, so not in CI).
-crossings: venv $(GDS)
+crossings: venv $(WIRES)
 	$(VENV)/bin/python tools/crossings.py
 
 test: venv
 	mkdir -p build
 	$(VENV)/bin/python -m pytest -q tests 2>&1 | tee build/pytest.log
 
-check: test $(GDS)
+check: test $(WIRES)
 	@set -e; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; start=$$(date +%s); \
 	  signoff run $$config; \
@@ -77,19 +84,36 @@ $(LEAF_GDS): build/gds/%.gds: layout/%.py layout/lawmote_draw.py
 	mkdir -p $(dir $@)
 	$(KLAYOUT) layout/$*.py
 
+# The whole IP: the four leaves' GDS placed and wired by layout/lawmote.py, with its LEF.
+$(TOP_GDS) $(LEF) &: layout/lawmote.py layout/lawmote_draw.py $(LEAF_GDS)
+	mkdir -p build/gds build/lef
+	$(KLAYOUT) layout/lawmote.py
+
+# Each inter-block net's top-level wiring alone (the assembled top's extraction less the four
+# leaves' own), which the models configuration's benches add to the hierarchy; made afresh
+# from the layouts before every sign-off, so it never goes stale.
+$(WIRES): $(GDS) tools/wires.py $(VENV)/.done
+	signoff extract signoff/lawmote_ip.toml lawmote
+	for leaf in $(LEAVES); do signoff extract signoff/$$leaf.toml $$leaf; done
+	$(VENV)/bin/python tools/wires.py build/extracted $@
+
+wires: venv $(WIRES)
+
 layout: $(GDS)
 
 extract: $(GDS)
-	signoff extract signoff/lawmote_ref.toml lawmote_ref
+	signoff extract signoff/lawmote_ip.toml lawmote
+	for leaf in $(LEAVES); do signoff extract signoff/$$leaf.toml $$leaf; done
 
 layout-png: $(GDS)
-	klayout -zz -r layout/lawmote_ref_png.py
+	klayout -zz -r layout/layout_png.py -rd gds=build/gds/lawmote.gds -rd out=docs/lawmote_layout.png
+	klayout -zz -r layout/layout_png.py -rd gds=build/gds/lawmote_ref.gds -rd out=docs/lawmote_ref_layout.png
 
-model: venv $(GDS)
+model: venv $(WIRES)
 	$(VENV)/bin/python -m lawmote.model report --corner $(CORNER) $(if $(VDD),--vdd $(VDD)) --duty $(DUTY)
 
 # After make check (the sign-off runs it reads); the model's record at tt is made afresh.
-datasheet: venv $(GDS)
+datasheet: venv $(WIRES)
 	$(MAKE) model CORNER=tt VDD= DUTY=$(DUTY)
 	$(VENV)/bin/python tools/datasheet.py
 

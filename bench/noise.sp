@@ -15,12 +15,16 @@
 .include ../netlist/lawmote_ref.sp
 .include ../netlist/lawmote_open.sp
 .include ../netlist/lawmote.sp
+* the wiring between the blocks, from the assembled top's extraction (make wires), on the
+* hierarchy's nets by name
+.include ../build/wires/lawmote_wires.sp
 VDD vdd 0 {vdd} AC 1
 REN vdd en 1k
 RT2 vdd trim2 1k
 RT1 trim1 0 1k
 RT0 trim0 0 1k
 XDUT vdd 0 en trim0 trim1 trim2 vref ibias lawmote
+XW 0 xdut.xo.eni xdut.xo.enb xdut.xo.vgp xdut.xo.vr xdut.xo.vbn vref ibias en trim0 trim1 trim2 lawmote_wires
 CL vref 0 2p
 VIB ibias 0 0.5
 * the sparse solver: ngspice refuses .noise under KLU

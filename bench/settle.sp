@@ -9,6 +9,9 @@
 .include ../netlist/lawmote_ref.sp
 .include ../netlist/lawmote_open.sp
 .include ../netlist/lawmote.sp
+* the wiring between the blocks, from the assembled top's extraction (make wires), on the
+* hierarchy's nets by name
+.include ../build/wires/lawmote_wires.sp
 VDD vdd 0 {vdd}
 VEN ens 0 PWL(0 0 2u 0 2.001u {vdd} 16u {vdd} 16.001u 0 16.5u 0 16.501u {vdd})
 REN ens en 1k
@@ -17,6 +20,7 @@ RT2 t2s trim2 1k
 RT1 trim1 0 1k
 RT0 trim0 0 1k
 XDUT vdd 0 en trim0 trim1 trim2 vref ibias lawmote
+XW 0 xdut.xo.eni xdut.xo.enb xdut.xo.vgp xdut.xo.vr xdut.xo.vbn vref ibias en trim0 trim1 trim2 lawmote_wires
 CL vref 0 2p
 VIB ibias 0 0.5
 .options method=gear reltol=1e-4

@@ -5,6 +5,9 @@
 .include ../netlist/lawmote_ref.sp
 .include ../netlist/lawmote_open.sp
 .include ../netlist/lawmote.sp
+* the wiring between the blocks, from the assembled top's extraction (make wires), on the
+* hierarchy's nets by name
+.include ../build/wires/lawmote_wires.sp
 VDD vdd 0 {vdd}
 VEN ens 0 PWL(0 0 0.5u 0 0.501u {vdd})
 REN ens en 1k
@@ -15,6 +18,7 @@ RT0 t0s trim0 1k
 RT1 t1s trim1 1k
 RT2 t2s trim2 1k
 XDUT vdd 0 en trim0 trim1 trim2 vref ibias lawmote
+XW 0 xdut.xo.eni xdut.xo.enb xdut.xo.vgp xdut.xo.vr xdut.xo.vbn vref ibias en trim0 trim1 trim2 lawmote_wires
 CL vref 0 2p
 VIB ibias 0 0.5
 .options method=gear reltol=1e-4

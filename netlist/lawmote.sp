@@ -2,8 +2,9 @@
 * Ports: VDD VSS EN TRIM0 TRIM1 TRIM2 VREF IBIAS
 * EN high enables; low powers every block down and pulls VREF to VSS.
 * TRIM2..TRIM0 static, code 4 nominal; IBIAS sources 50 nA*(4+code)/8 into a node near 0.5 V.
-* The whole circuit and its wire loads are lawmote_open; the buffer's unity-gain loop is
-* closed here (VFB to VREF), so the stability bench can open it on the same netlist.
+* The whole circuit is lawmote_open; the buffer's unity-gain loop is closed here (VFB to
+* VREF), so the stability bench can open it on the same netlist. Drawn and assembled by
+* layout/lawmote.py from the four leaves' GDS, with its LEF abstract (build/lef/lawmote.lef).
 .subckt lawmote VDD VSS EN TRIM0 TRIM1 TRIM2 VREF IBIAS
 XO VDD VSS EN TRIM0 TRIM1 TRIM2 VREF VREF IBIAS lawmote_open
 .ends lawmote

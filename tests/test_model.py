@@ -88,10 +88,13 @@ def test_pelgrom_sigma_of_a_stack_averages_its_segments():
     assert b_p == pytest.approx(0.33e-2 / math.sqrt(0.75 * 3 * 5), rel=1e-12)
 
 
-def test_the_circuit_deck_includes_only_the_header_the_cells_and_the_levels_above():
+def test_the_circuit_deck_includes_only_the_header_the_cells_the_levels_above_and_the_wires():
     deck = model.circuit_deck("/h/header.spice", "/h/cells.spice", model.Path("/p"))
     includes = [line.split()[1] for line in deck.splitlines() if line.lower().startswith(".include")]
-    assert includes == ["/h/header.spice", "/h/cells.spice", "/p/netlist/lawmote_open.sp", "/p/netlist/lawmote.sp"]
+    assert includes == ["/h/header.spice", "/h/cells.spice", "/p/netlist/lawmote_open.sp", "/p/netlist/lawmote.sp",
+                        "/p/build/wires/lawmote_wires.sp"]
+    wires = [line.split() for line in deck.splitlines() if line.startswith("XW ")]
+    assert wires and wires[0][-1] == "lawmote_wires" and "xdut.xo.vgp" in wires[0]
     assert "lawmote_ref.sp" not in deck
     guesses = [w for line in deck.splitlines() if line.startswith(".nodeset") for w in line.split()[1:]]
     assert all(g.startswith(("v(xdut.xo.vgp)", "v(xdut.xo.vr)", "v(vref)")) for g in guesses)

@@ -12,7 +12,7 @@ Reads (paths relative to the checkout, or to --root):
 - build/model/CORNER.json from `make model CORNER=tt`;
 - the mismatch samples of `make mismatch` (build/mismatch/CORNER/, CORNER.json), else the
   sign-off run's own mismatch samples;
-- signoff/pending; docs/lawmote_ref_layout.png (made by `make layout-png`) is linked, not read.
+- signoff/pending; docs/lawmote_layout.png (made by `make layout-png`) is linked, not read.
 
 Writes docs/datasheet.md, the plots docs/datasheet_*.png and the text between
 <!-- results:begin --> and <!-- results:end --> in README.md. Nothing is written unless every
@@ -45,12 +45,16 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 GENERATOR = "tools/datasheet.py"
 RUNS = (("signoff/lawmote.toml", "build/signoff/lawmote"),
-        ("signoff/lawmote_ref.toml", "build/signoff/lawmote_ref"))
+        ("signoff/lawmote_ip.toml", "build/signoff/lawmote_ip"),
+        ("signoff/lawmote_ref.toml", "build/signoff/lawmote_ref"),
+        ("signoff/lawmote_buf.toml", "build/signoff/lawmote_buf"),
+        ("signoff/lawmote_bias.toml", "build/signoff/lawmote_bias"),
+        ("signoff/lawmote_en.toml", "build/signoff/lawmote_en"))
 MODEL_FILE = "build/model/{corner}.json"
 MODEL_CORNER = "tt"
 MISMATCH = "build/mismatch"
 PENDING = "signoff/pending"
-LAYOUT_PNG = "docs/lawmote_ref_layout.png"
+LAYOUT_PNG = "docs/lawmote_layout.png"
 DOC = "docs/datasheet.md"
 README = "README.md"
 BEGIN, END = "<!-- results:begin -->", "<!-- results:end -->"
@@ -105,7 +109,18 @@ def bench_of(row):
 
 
 def drawn_cells(config):
-    return [c["name"] for c in config["cells"] if c.get("layout") and c.get("parasitics")]
+    """The cells that the configuration simulates from their extracted layouts: [[cell]]
+    entries with a layout and parasitics, and [library] cells when the library gives both."""
+    lib = config["library"]
+    names = [c["name"] for c in config["cells"] if c.get("layout") and c.get("parasitics")]
+    if lib.get("layout") and lib.get("parasitics"):
+        names += [c for c in lib.get("cells", []) if c not in names]
+    return names
+
+
+def schematic_cells(config):
+    """The [library] cells simulated from their schematic netlists."""
+    return [c for c in config["library"].get("cells", []) if c not in drawn_cells(config)]
 
 
 # Figures that the model's command bench prints from its own sweep of the transistors (the
@@ -125,15 +140,17 @@ def source(config, bench, figure=None):
 
 def source_label(config, kind):
     """The table's word: an extracted block simulated with schematic blocks is 'extracted core'."""
-    if kind == "extracted" and config["library"].get("cells"):
+    if kind == "extracted" and schematic_cells(config):
         return "extracted core"
     return kind
 
 
 def circuit_text(config):
-    drawn, plain = drawn_cells(config), list(config["library"].get("cells", []))
+    drawn, plain = drawn_cells(config), schematic_cells(config)
     if not drawn:
         return "every block from its schematic netlist"
+    if len(drawn) > 1 and not plain:
+        return f"{', '.join(drawn)}, each from its extracted layout (capacitance)"
     text = f"{', '.join(drawn)} from its extracted layout (capacitance)"
     return text + (f", {', '.join(plain)} from their schematic netlists" if plain else " alone")
 
@@ -754,7 +771,7 @@ def build(root=ROOT):
     if not (root / LAYOUT_PNG).is_file():
         raise DatasheetError(f"{LAYOUT_PNG}: no such file (make layout-png)")
     runs = [Run(config, folder, root) for config, folder in RUNS]
-    main, block = runs
+    main, drawn = runs[0], runs[1:]
     entries = [e for r in runs for e in r.rows()]
     commit = git_commit(root)
     pending = (root / PENDING).read_text().splitlines() if (root / PENDING).is_file() else None
@@ -816,20 +833,21 @@ def build(root=ROOT):
          "self-biased specific-current generator feeds a diode of stacked units at a fixed inversion "
          "coefficient (EKV inversion-factor compensation), and a unity-gain five-transistor OTA buffers VR "
          "into VREF with a built-in threshold difference of its input pair.", "",
-         "Every figure names its run and its source: **extracted core** is the whole circuit with "
-         "lawmote_ref (core, start-up, Vref branch) simulated from its extracted layout (capacitance only) "
-         "and the bias bank, buffer and enable buffer from their schematic netlists with the kit's junction "
-         "areas and estimated wire loads; **extracted** is the drawn block alone from its extracted layout; "
+         "Every figure names its run and its source: **extracted** is a circuit simulated from extracted "
+         "layouts (capacitance only): in the run `lawmote` the whole circuit with each of the four leaf "
+         "blocks (lawmote_ref, lawmote_bias, lawmote_buf, lawmote_en) from its own extracted layout and the "
+         "wiring between them from the assembled top's extraction less the leaves' (`make wires`); in the "
+         "run `lawmote_ip` the whole IP extracted as one; in the other runs the drawn block alone; "
          "**model** is `lawmote/model.py`. Sources come from the configurations, not from the runs' own "
-         "tables (which label the mixed circuit \"schematic\").", "",
+         "tables.", "",
          "## Runs", "", run_lines(runs, commit),
          f"- The model at {MODEL_CORNER}: `{model_path}` (`make model CORNER={MODEL_CORNER}`), "
          f"{model['vdd']:g} V, duty {model['duty']:g}.", "",
          "## Pins (top cell `lawmote`, `netlist/lawmote.sp`)", "", PINS, "",
          "## Power-down and enable", "", POWER_DOWN, "",
          "## Electrical characteristics", "",
-         "Every locked row of the specification (`signoff/lawmote.limits.toml`, "
-         "`signoff/lawmote_ref.limits.toml`), before trim, then the project's own rows; limit, the figure at "
+         "Every locked row of the specification (`signoff/lawmote.limits.toml` and the drawn blocks' "
+         "`signoff/lawmote_*.limits.toml`), before trim, then the project's own rows; limit, the figure at "
          "tt 27 °C, the worst with where it was taken (least margin to the limit), the source, the run and "
          "the run's own verdict.", "",
          results_table(entries), "",
@@ -889,12 +907,19 @@ def build(root=ROOT):
           "|---|" + "---|" * 8]
     for c, vals in trims.items():
         d.append(f"| {c} | " + " | ".join(f"{v:.2f}" for v in vals) + " |")
-    drc = block.report.get("checks", {}).get("drc", {}).get("status", "not recorded")
-    lvs = block.report.get("checks", {}).get("lvs", {}).get("status", "not recorded")
-    d += ["", "## Layout", "", f"![lawmote_ref layout]({Path(LAYOUT_PNG).name})", "",
-          f"lawmote_ref (core, start-up and Vref branch), drawn by `layout/lawmote_ref.py`; the picture is "
-          f"`{LAYOUT_PNG}` (`make layout-png`). In {block.text()}: DRC {drc}, LVS {lvs}; its row vr_drift "
-          f"is in the table above (source extracted).", "",
+    d += ["", "## Layout", "", f"![lawmote layout]({Path(LAYOUT_PNG).name})", "",
+          f"The whole IP, the top cell `lawmote` assembled by `layout/lawmote.py` from the four leaves' GDS "
+          f"(each drawn by its own script, `layout/lawmote_*.py`), with its LEF abstract "
+          f"`build/lef/lawmote.lef`; the picture is `{LAYOUT_PNG}` (`make layout-png`). Each drawn cell's "
+          f"own run:", "", "| cell | area | DRC | LVS | LEF | run |", "|---|---|---|---|---|---|"]
+    for run in drawn:
+        checks = run.report.get("checks", {})
+        for cell in drawn_cells(run.config):
+            area = run.report.get("figures", {}).get(f"{cell}.area_um2")
+            area = f"{area:.0f} µm²" if isinstance(area, (int, float)) else "not recorded"
+            status = [checks.get(k, {}).get("status", "not recorded") for k in ("drc", "lvs", "lef")]
+            d.append(f"| {cell} | {area} | " + " | ".join(status) + f" | {run.text()} |")
+    d += ["",
           "## Open items", "",
           f"`{PENDING}` at generation (what is not met or not built; Lawmote is not signed off while "
           f"anything stands here):", ""] + (["```"] + open_items + ["```", ""] if open_items else

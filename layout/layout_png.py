@@ -1,10 +1,11 @@
-# Draws docs/lawmote_ref_layout.png from build/gds/lawmote_ref.gds (a generated picture;
-# make layout-png). Run from the project's root: klayout -zz -r layout/lawmote_ref_png.py
-# Optional: -rd out=PATH -rd width=PIXELS -rd box=x1,y1,x2,y2 (um) for a close-up.
+# Draws a picture of a drawn cell (a generated picture; make layout-png draws the whole IP,
+# docs/lawmote_layout.png, and lawmote_ref, docs/lawmote_ref_layout.png). Run from the
+# project's root: klayout -zz -r layout/layout_png.py -rd gds=build/gds/lawmote.gds -rd out=PATH
+# Optional: -rd width=PIXELS -rd box=x1,y1,x2,y2 (um) for a close-up.
 import pya
 
-GDS = "build/gds/lawmote_ref.gds"
-OUT = globals().get("out", "docs/lawmote_ref_layout.png")
+GDS = globals().get("gds", "build/gds/lawmote.gds")
+OUT = globals().get("out", "docs/lawmote_layout.png")
 WIDTH = int(globals().get("width", "1600"))
 
 # (layer, datatype, name, colour, dither pattern: 0 solid, 1 hollow, 5 dotted, 9 hatched)
@@ -23,6 +24,7 @@ STYLE = [
     (126, 0, "TopMetal1", 0x604020, 1),
     (8, 25, "Metal1 label", 0x000000, 1),
     (10, 25, "Metal2 label", 0x000000, 1),
+    (30, 25, "Metal3 label", 0x000000, 1),
 ]
 
 view = pya.LayoutView()

@@ -1,0 +1,32 @@
+* ip_settle: enable to VREF within 1 % on the whole IP drawn and extracted as one (the top
+* cell lawmote assembled by layout/lawmote.py: the four leaves and the wires between them)
+* The settle deck's stimulus: EN low from t = 0 (off state), rising at 2 us; low again at
+* 16 us for 0.5 us and rising again at 16.5 us (a drop-out); run to 30 us. EN through
+* 1 kohm with 1 ns edges, TRIM at code 4 through 1 kohm, VREF loaded with 2 pF, IBIAS held
+* at 0.5 V by VIB. The wiring between the blocks is in the extracted top itself, so this
+* deck adds no wire loads. The settling finder (lawmote.measure, the bench's post script)
+* reads ip_settle.raw and prints t_settle_us (the worse edge), overshoot_pct and q_wake_pc.
+.include ../netlist/lawmote_ip.sp
+VDD vdd 0 {vdd}
+VEN ens 0 PWL(0 0 2u 0 2.001u {vdd} 16u {vdd} 16.001u 0 16.5u 0 16.501u {vdd})
+REN ens en 1k
+VT2 t2s 0 {vdd}
+RT2 t2s trim2 1k
+RT1 trim1 0 1k
+RT0 trim0 0 1k
+XDUT vdd 0 en trim0 trim1 trim2 vref ibias lawmote
+CL vref 0 2p
+VIB ibias 0 0.5
+.options method=gear reltol=1e-4
+.control
+save v(vref) i(vdd) i(vib)
+tran 2n 30u
+meas tran vref_v avg v(vref) from=15u to=15.9u
+meas tran ib avg i(vib) from=15u to=15.9u
+meas tran idd avg i(vdd) from=15u to=15.9u
+let ibias_na = ib*1e9
+let idd_ua = -idd*1e6 - ib*1e6
+print vref_v ibias_na idd_ua
+write ip_settle.raw v(vref) i(vdd)
+.endc
+.end

@@ -1,0 +1,143 @@
+"""The wiring between Lawmote's blocks, alone: the assembled top's extraction less the leaves'.
+
+The models configuration simulates the four leaves from their own extracted netlists, which
+already hold the wiring inside each leaf. What they lack is the top cell's own wiring between
+the blocks (the channel's tracks and the wires down to them). Magic's extraction of the
+assembled top gives each net its whole capacitance, the leaves' inner wiring included, so for
+each net between blocks::
+
+    C_top_level(net) = C_total(net in lawmote.spice) - sum of C_total(port in each leaf)
+
+where a net's total is the sum of every capacitor with exactly one terminal on it (to ground
+or coupling). Ports that the top joins (the buffer's VFB and VREF) are taken as one group, so
+a capacitor between them counts in neither. The result is written as the subcircuit
+``lawmote_wires`` of the kit's ``cparasitic`` wire loads, one per net, which the models
+configuration's decks attach to the nets of the hierarchy by name.
+
+Usage (make wires)::
+
+    python tools/wires.py build/extracted build/wires/lawmote_wires.sp
+
+It exits non-zero with a message when a netlist is missing, a capacitor line cannot be read,
+or a net is absent from a netlist.
+"""
+import re
+import sys
+from pathlib import Path
+
+# The nets between blocks: the wires subcircuit's port, the top's net as the flat extraction
+# names it (the schematic's name with / as _), and the leaf ports that the net joins.
+NETS = [
+    ("ENI", "xo_eni", [("lawmote_en", "ENI"), ("lawmote_ref", "ENI"), ("lawmote_bias", "ENI"), ("lawmote_buf", "ENI")]),
+    ("ENB", "xo_enb", [("lawmote_en", "ENB"), ("lawmote_ref", "ENB"), ("lawmote_bias", "ENB"), ("lawmote_buf", "ENB")]),
+    ("VGP", "xo_vgp", [("lawmote_ref", "VGP"), ("lawmote_bias", "VGP")]),
+    ("VR", "xo_vr", [("lawmote_ref", "VR"), ("lawmote_bias", "VR"), ("lawmote_buf", "VR")]),
+    ("VBN", "xo_vbn", [("lawmote_bias", "VBN"), ("lawmote_buf", "VBN")]),
+    ("VREF", "VREF", [("lawmote_buf", "VREF"), ("lawmote_buf", "VFB")]),
+    ("IBIAS", "IBIAS", [("lawmote_bias", "IBIAS")]),
+    ("EN", "EN", [("lawmote_en", "EN")]),
+    ("TRIM0", "TRIM0", [("lawmote_bias", "TRIM0")]),
+    ("TRIM1", "TRIM1", [("lawmote_bias", "TRIM1")]),
+    ("TRIM2", "TRIM2", [("lawmote_bias", "TRIM2")]),
+]
+TOP = "lawmote"
+UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "a": 1e-18, "u": 1e-6, "m": 1e-3, "": 1.0}
+NUMBER = re.compile(r"^([0-9.]+(?:[eE][-+]?[0-9]+)?)([a-zA-Z]*)$")
+
+
+def value(text):
+    """A SPICE number in farads ('1.2e-15', '3.4f')."""
+    m = NUMBER.match(text)
+    if not m or m.group(2)[:1].lower() not in UNITS:
+        raise ValueError(f"not a capacitance: {text!r}")
+    return float(m.group(1)) * UNITS[m.group(2)[:1].lower()]
+
+
+def capacitors(path):
+    """Every capacitor of an extracted netlist as (net a, net b, farads); its nets as a set."""
+    path = Path(path)
+    if not path.is_file() or path.stat().st_size == 0:
+        raise ValueError(f"{path}: missing or empty extracted netlist")
+    caps, nets = [], set()
+    for n, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words or words[0].startswith(("*", ".", "+")):
+            if words[:1] == [".subckt"]:
+                nets.update(words[2:])
+            continue
+        if words[0][0] in "Cc":
+            if len(words) < 4:
+                raise ValueError(f"{path}:{n}: capacitor line not understood: {line.strip()}")
+            caps.append((words[1], words[2], value(words[3])))
+        nets.update(w for w in words[1:] if "=" not in w)
+    if not caps:
+        raise ValueError(f"{path}: no capacitors (was it extracted with parasitics?)")
+    return caps, nets
+
+
+def total(caps, group):
+    """Sum of the capacitors with exactly one terminal in the group of nets."""
+    return sum(c for a, b, c in caps if (a in group) != (b in group))
+
+
+def top_level(folder):
+    """[(port, top net, C_total, C_leaves, C_top_level)] in farads, top-level clamped at 0."""
+    folder = Path(folder)
+    top_caps, top_nets = capacitors(folder / f"{TOP}.spice")
+    leaves = {}
+    rows = []
+    for port, net, joins in NETS:
+        if net not in top_nets:
+            raise ValueError(f"{folder / TOP}.spice: no net {net}")
+        c_top = total(top_caps, {net})
+        c_leaves = 0.0
+        by_leaf = {}
+        for leaf, leaf_port in joins:
+            by_leaf.setdefault(leaf, set()).add(leaf_port)
+        for leaf, group in by_leaf.items():
+            if leaf not in leaves:
+                leaves[leaf] = capacitors(folder / f"{leaf}.spice")
+            caps, nets = leaves[leaf]
+            missing = group - nets
+            if missing:
+                raise ValueError(f"{folder / leaf}.spice: no net {', '.join(sorted(missing))}")
+            c_leaves += total(caps, group)
+        rows.append((port, net, c_top, c_leaves, max(0.0, c_top - c_leaves)))
+    return rows
+
+
+def write(rows, out):
+    ports = ["VSS"] + [r[0] for r in rows]
+    lines = ["* lawmote_wires: the top-level wiring of each net between Lawmote's blocks, alone.",
+             "* Generated by tools/wires.py (make wires) from build/extracted/lawmote.spice less the",
+             "* four leaves' own extractions; do not edit. Per net: the top's total, the leaves' own,",
+             "* and what is left, the wiring between the blocks (fF; a negative rest is taken as 0).",
+             f".subckt lawmote_wires {' '.join(ports)}"]
+    for port, net, c_top, c_leaves, c_wire in rows:
+        lines.append(f"* {port} ({net}): top {c_top * 1e15:.3f}, leaves {c_leaves * 1e15:.3f}, wiring {c_wire * 1e15:.3f}")
+        if c_wire > 0:
+            lines.append(f"XCW_{port} {port} VSS cparasitic c={c_wire * 1e15:.4f}f")
+    lines.append(".ends lawmote_wires")
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(lines) + "\n")
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 2:
+        print("usage: python tools/wires.py EXTRACTED_DIR OUT", file=sys.stderr)
+        return 2
+    try:
+        rows = top_level(argv[0])
+    except ValueError as err:
+        print(f"wires: {err}", file=sys.stderr)
+        return 1
+    write(rows, argv[1])
+    for port, net, c_top, c_leaves, c_wire in rows:
+        print(f"{port:6s} top {c_top * 1e15:8.3f} fF  leaves {c_leaves * 1e15:8.3f} fF  wiring {c_wire * 1e15:7.3f} fF")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
