@@ -33,7 +33,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from lawmote_draw import Block, LayoutError  # noqa: E402  (the shared drawing helpers)
+from lawmote_draw import Block, LayoutError, Tracks, gate_groups  # noqa: E402  (the shared drawing helpers)
 
 OUT = "build/gds/lawmote_bias.gds"
 
@@ -54,27 +54,10 @@ LEVEL = {"VSS": 0, "VBN": 1, "t0": 1, "t1": 2, "t2": 3, "IBIAS": 4, "VGB": 5, "T
 Y_TRACK0 = 3.80
 TRACK_Y = {net: Y_TRACK0 + 0.5 * k for net, k in LEVEL.items()}
 TRACK_W = 0.22
-track_x = {net: [] for net in LEVEL}
-m1_wires, m3_wires = [], []      # (x1, x2, y1, y2, net): checked for clashes
+channel = Tracks(blk, TRACK_Y, TRACK_W)
+track_x, m1_wires, m3_wires = channel.x, channel.m1, channel.m3
+clash, m1_down = channel.clash, channel.m1_down
 stub_points = {}                 # port net -> [(x, y)]: where its stub must land
-
-
-def clash(wires, x1, x2, y1, y2, net, space):
-    for a1, a2, b1, b2, other in wires:
-        if other != net and x1 < a2 + space and a1 < x2 + space and y1 < b2 + space and b1 < y2 + space:
-            raise LayoutError(f"layout script: a {net} wire at x {x1:.3f}..{x2:.3f} meets a {other} wire")
-    wires.append((x1, x2, y1, y2, net))
-
-
-def m1_down(x, y_end, net, w=0.16):
-    """Metal1 from a terminal at (x, y_end) straight to its track (down or up), Via1 there."""
-    yt = TRACK_Y[net]
-    lo, hi = min(yt - 0.145, y_end), max(yt + 0.145, y_end)
-    clash(m1_wires, x - 0.105, x + 0.105, lo, hi, net, 0.18)
-    box("Metal1", x - w / 2, lo, x + w / 2, hi)
-    box("Metal1", x - 0.105, yt - 0.145, x + 0.105, yt + 0.145)  # Via1 needs 0.21 of Metal1
-    square("Via1", x, yt, 0.19)
-    track_x[net].append(x)
 
 
 def m3_down(x, y_pad, net):
@@ -305,13 +288,7 @@ def wire_row(row, placed):
                 raise LayoutError(f"layout script: {d['name']}: a shared gate bar needs equal widths")
             box("Metal1", prv["gx"], d["yp"] - 0.13, d["gx"], d["yp"] + 0.13)
     # gates: a group of neighbours on one gate net is wired once
-    groups = []
-    for i, d in enumerate(placed):
-        if i and placed[i - 1]["gate"] == d["gate"]:
-            groups[-1].append(d)
-        else:
-            groups.append([d])
-    for group in groups:
+    for group in gate_groups(placed):
         net = group[0]["gate"]
         xm = (group[0]["gx"] + group[-1]["gx"]) / 2
         yp = group[0]["yp"]
@@ -396,16 +373,7 @@ for i, (a1, a2, y1, n1) in enumerate(stubs):
 # ---------------------------------------------------------------------------------------
 # The channel's tracks, each from its first connection to its last; tracks that share a
 # level must leave each other room.
-spans = {}
-for net, xs_ in track_x.items():
-    if xs_:
-        y = TRACK_Y[net]
-        x1, x2 = min(xs_) - 0.3, max(max(xs_) + 0.3, min(xs_) + 1.0)   # at least 1 um: M2.d, area
-        for other, (o1, o2, oy) in spans.items():
-            if oy == y and x1 < o2 + 0.3 and o1 < x2 + 0.3:
-                raise LayoutError(f"layout script: the {net} and {other} tracks overlap")
-        spans[net] = (x1, x2, y)
-        box("Metal2", x1, y - TRACK_W / 2, x2, y + TRACK_W / 2)
+spans = channel.draw()
 
 # The diode line VGB is labelled, so that a bench can guess it (it keeps its name when
 # extracted); the ports are labelled on their stubs above.

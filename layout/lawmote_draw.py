@@ -30,6 +30,63 @@ class LayoutError(Exception):
     """A slip that the script itself can see (klayout exits 1 and prints it)."""
 
 
+def gate_groups(placed):
+    """A row's devices (dicts with a "gate" net), in order, as runs of neighbours that share
+    their gate net: each run is wired to its gate net once."""
+    groups = []
+    for i, d in enumerate(placed):
+        if i and placed[i - 1]["gate"] == d["gate"]:
+            groups[-1].append(d)
+        else:
+            groups.append([d])
+    return groups
+
+
+class Tracks:
+    """A channel of horizontal Metal2 tracks, one a net (nets that never meet in x may share a
+    level), reached by vertical wires; every vertical wire is checked against the other nets'
+    on its layer, and each track is drawn from its first connection to its last."""
+
+    def __init__(self, blk, track_y, width=0.22):
+        self.blk, self.y, self.width = blk, dict(track_y), width
+        self.x = {net: [] for net in track_y}      # where each track is reached
+        self.m1, self.m3 = [], []                  # (x1, x2, y1, y2, net) of the vertical wires
+
+    @staticmethod
+    def clash(wires, x1, x2, y1, y2, net, space):
+        """Raise if the box meets another net's wire within space; else add it to wires."""
+        for a1, a2, b1, b2, other in wires:
+            if other != net and x1 < a2 + space and a1 < x2 + space and y1 < b2 + space and b1 < y2 + space:
+                raise LayoutError(f"layout script: a {net} wire at x {x1:.3f}..{x2:.3f} meets a {other} wire")
+        wires.append((x1, x2, y1, y2, net))
+
+    def m1_down(self, x, y_end, net, w=0.16):
+        """Metal1 from a terminal at (x, y_end) straight to its track (down or up), Via1 there."""
+        yt = self.y[net]
+        lo, hi = min(yt - 0.145, y_end), max(yt + 0.145, y_end)
+        self.clash(self.m1, x - 0.105, x + 0.105, lo, hi, net, 0.18)
+        self.blk.box("Metal1", x - w / 2, lo, x + w / 2, hi)
+        self.blk.box("Metal1", x - 0.105, yt - 0.145, x + 0.105, yt + 0.145)  # Via1 needs 0.21 of Metal1
+        self.blk.square("Via1", x, yt, 0.19)
+        self.x[net].append(x)
+
+    def draw(self):
+        """Each track from its first connection to its last (at least 1 um: M2.d, area);
+        tracks on one level must leave each other 0.3 um. Returns {net: (x1, x2, y)}."""
+        spans = {}
+        for net, xs in self.x.items():
+            if not xs:
+                continue
+            y = self.y[net]
+            x1, x2 = min(xs) - 0.3, max(max(xs) + 0.3, min(xs) + 1.0)
+            for other, (o1, o2, oy) in spans.items():
+                if oy == y and x1 < o2 + 0.3 and o1 < x2 + 0.3:
+                    raise LayoutError(f"layout script: the {net} and {other} tracks overlap")
+            spans[net] = (x1, x2, y)
+            self.blk.box("Metal2", x1, y - self.width / 2, x2, y + self.width / 2)
+        return spans
+
+
 class Block:
     """One flat cell of a Lawmote block, drawn in um on the 1 nm grid."""
 

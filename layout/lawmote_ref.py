@@ -29,7 +29,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from lawmote_draw import Block, LayoutError  # noqa: E402  (the shared drawing helpers)
+from lawmote_draw import Block, LayoutError, Tracks, gate_groups  # noqa: E402  (the shared drawing helpers)
 
 OUT = "build/gds/lawmote_ref.gds"
 
@@ -45,27 +45,10 @@ pcell, place, ptap = blk.pcell, blk.place, blk.ptap
 TRACK_NETS = ["VX", "D1", "VGN", "VGC", "VGP", "VR", "S", "SB", "ENB", "ENI", "VSS", "VDD"]
 TRACK_Y = {net: 10.0 + 0.5 * k for k, net in enumerate(TRACK_NETS)}
 TRACK_W = 0.22
-track_x = {net: [] for net in TRACK_NETS}
+channel = Tracks(blk, TRACK_Y, TRACK_W)
+track_x, m1_wires, m3_wires = channel.x, channel.m1, channel.m3
+clash, m1_down = channel.clash, channel.m1_down
 via2_x = {net: [] for net in TRACK_NETS}
-m1_wires, m3_wires = [], []  # (x1, x2, y1, y2, net): vertical wires, checked for clashes
-
-
-def clash(wires, x1, x2, y1, y2, net, space):
-    for a1, a2, b1, b2, other in wires:
-        if other != net and x1 < a2 + space and a1 < x2 + space and y1 < b2 + space and b1 < y2 + space:
-            raise LayoutError(f"layout script: a {net} wire at x {x1:.3f}..{x2:.3f} meets a {other} wire")
-    wires.append((x1, x2, y1, y2, net))
-
-
-def m1_down(x, y_top, net, w=0.16):
-    """Metal1 from a terminal at (x, y_top) straight down (or up) to its track, Via1 there."""
-    yt = TRACK_Y[net]
-    lo, hi = min(yt - 0.145, y_top), max(yt + 0.145, y_top)
-    clash(m1_wires, x - 0.105, x + 0.105, lo, hi, net, 0.18)
-    box("Metal1", x - w / 2, lo, x + w / 2, hi)
-    box("Metal1", x - 0.105, yt - 0.145, x + 0.105, yt + 0.145)  # Via1 needs 0.21 of Metal1
-    square("Via1", x, yt, 0.19)
-    track_x[net].append(x)
 
 
 def m3_down(x, y_pad, net):
@@ -400,13 +383,7 @@ def wire_row(row, y, placed):
             box("Metal1", prv["gx"], d["top"] + 0.22, d["gx"], d["top"] + 0.48)
     # one Metal3 wire a gate group, taken from the member whose gate lies farthest from the
     # other nets' Metal3 wires drawn so far (rows that lift diffusions go first)
-    groups = []
-    for i, d in enumerate(placed):
-        if i and placed[i - 1]["gate"] == d["gate"]:
-            groups[-1].append(d)
-        else:
-            groups.append([d])
-    for group in groups:
+    for group in gate_groups(placed):
         net = group[0]["gate"]
         if net not in TRACK_Y:
             raise LayoutError(f"layout script: {group[0]['name']}: gate net {net} is no track")
@@ -459,11 +436,7 @@ m1_down(70.72, TRACK_Y["VSS"], "VSS", w=0.26)
 
 # ---------------------------------------------------------------------------------------
 # The channel's tracks, each from its first connection to its last.
-for net, xs_ in track_x.items():
-    if xs_:
-        y = TRACK_Y[net]
-        x1, x2 = min(xs_) - 0.3, max(max(xs_) + 0.3, min(xs_) + 1.0)   # at least 1 um: M2.d, area
-        box("Metal2", x1, y - TRACK_W / 2, x2, y + TRACK_W / 2)
+channel.draw()
 
 # Ports on metal, and the inner nets that a bench of the whole circuit may guess.
 # Inner nets carry the schematic's hierarchical names (xcore/vgc becomes xcore_vgc in the

@@ -92,6 +92,19 @@ def test_drawn_cell_gives_extracted(tmp_path):
     assert datasheet.source_label(config, "extracted") == "extracted core"   # with schematic blocks
 
 
+def test_a_drawn_library_gives_extracted_with_no_schematic_block(tmp_path):
+    root = tree(tmp_path, drawn=False)
+    text = (root / "signoff/x.toml").read_text().replace(
+        'cells = ["lawmote_buf"]\n',
+        'cells = ["lawmote_ref", "lawmote_buf"]\nlayout = "build/gds/{cell}.gds"\nparasitics = "c"\n')
+    (root / "signoff/x.toml").write_text(text)
+    config = datasheet.load_config("signoff/x.toml", root)
+    assert datasheet.drawn_cells(config) == ["lawmote_ref", "lawmote_buf"]
+    assert datasheet.source(config, "settle") == "extracted"
+    assert datasheet.source_label(config, "extracted") == "extracted"       # every block drawn
+    assert datasheet.circuit_text(config).startswith("lawmote_ref, lawmote_buf, each from its extracted layout")
+
+
 def test_no_drawn_cell_gives_schematic(tmp_path):
     config = datasheet.load_config("signoff/x.toml", tree(tmp_path, drawn=False))
     assert datasheet.source(config, "settle") == "schematic"

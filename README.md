@@ -1,26 +1,25 @@
 # Lawmote
 
-Lawmote is a duty-cycled, all-MOS voltage reference near 0.6 V with a 50 nA bias output: a hard IP block on IHP SG13G2 (sg13_lv MOS and cap_cmim only, VDD 1.08–1.32 V, −20 to 85 °C) for the sleep-mode supervisor of a power-management chip, which needs VREF settled within 3 µs of EN. Its technique is EKV inversion-factor compensation: a self-biased specific-current generator makes I0 = Q·IS, and a mirror X feeds a diode of Y stacked units at the fixed inversion coefficient Q·X/Y, so that VR = VT0 + 2n·Ut·√(QX/Y) and the PTAT term offsets VT0's drift; VR sits at that flat point (about 0.535 V at tt), and the unity-gain buffer, whose input pair differs only in segment length, adds a 64 mV threshold difference to give VREF ≈ 0.60 V. The reference proper, lawmote_ref, is drawn (`layout/lawmote_ref.py`, 70.8 × 26.5 µm) and every row is judged with it extracted from that layout. A Python model (`lawmote/model.py`, full EKV charge relation, VT0, IS and n from extraction sweeps that the sign-off simulates at each corner) follows VREF over temperature within the 4 mV of row model_vref at every corner (its figures, and the datasheet `docs/datasheet.md`, come from the runs named in the table below).
+Lawmote is a duty-cycled, all-MOS voltage reference near 0.6 V with a 50 nA bias output: a hard IP block on IHP SG13G2 (sg13_lv MOS and cap_cmim only, VDD 1.08–1.32 V, −20 to 85 °C) for the sleep-mode supervisor of a power-management chip, which needs VREF settled within 3 µs of EN. Its technique is EKV inversion-factor compensation: a self-biased specific-current generator makes I0 = Q·IS, and a mirror X feeds a diode of Y stacked units at the fixed inversion coefficient Q·X/Y, so that VR = VT0 + 2n·Ut·√(QX/Y) and the PTAT term offsets VT0's drift; VR sits at that flat point (about 0.535 V at tt), and the unity-gain buffer, whose input pair differs only in segment length, adds a 64 mV threshold difference to give VREF ≈ 0.60 V. Every block is drawn, each by its own short klayout.db script, and the top cell `lawmote` is assembled from their GDS with a LEF abstract (`layout/lawmote.py`, 110.3 × 51.5 µm = 5675 µm²; picture `docs/lawmote_layout.png`): every row is judged with all four leaves simulated from their extracted layouts and the wiring between them from the assembly's extraction, and the whole IP, extracted as one, meets the settling row on its own. A Python model (`lawmote/model.py`, full EKV charge relation, VT0, IS and n from extraction sweeps that the sign-off simulates at each corner) follows VREF over temperature within the 4 mV of row model_vref at every corner (its figures, and the datasheet `docs/datasheet.md`, come from the runs named in the table below).
 
 ```
-                            ┌──────── lawmote_ref (drawn, 70.8 x 26.5 um) ─────────┐
- EN -> lawmote_en -ENI,ENB->│ lawmote_core      self-biased I0 = Q·IS (M1:M2 = P,  │
-                            │                   M3/M4 1:1, M5 = M, M6/M7 = N)      │
-                            │ lawmote_startup   sense on VGP/VGN, injector, arming │
-                            │ lawmote_vref      M8 = X on VGP -> M9 = Y units: VR  │
-                            └──────────────────────────────────────────────────────┘
-                                        │ VGP                  │ VR
- TRIM2..0 -> lawmote_bias: MB on VR -> VGB -> 4 + TRIM units ──────────> IBIAS
-                           VGP -> VBN diode
-                                        │ VBN                  │ VR
-                           lawmote_buf: 5-T NMOS-input OTA, VR at +, VFB at -;
-                           its input pair differs in threshold by 64 mV ─> VREF (2 pF)
-                           (lawmote_open brings VFB out; the top cell lawmote ties it to VREF)
+                    ┌─ lawmote_ref (drawn, 70.8 x 26.5 um) ──────────────────┐ ┌─ lawmote_buf (36.4 x 27.6) ─┐
+ EN -> lawmote_en ─ │ lawmote_core     self-biased I0 = Q·IS (M1:M2 = P,     │ │ 5-T NMOS-input OTA, VR at +, │
+   (7.6 x 5.6)  ENI,│                  M3/M4 1:1, M5 = M, M6/M7 = N)         │ │ VFB at -; its input pair     │
+                ENB │ lawmote_startup  sense on VGP/VGN, injector, arming    │ │ differs in threshold by      │
+                    │ lawmote_vref     M8 = X on VGP -> M9 = Y units: VR     │ │ 64 mV ─> VREF (2 pF)         │
+                    └────────────────────────────────────────────────────────┘ └──────────────────────────────┘
+                              │ VGP              │ VR                       VBN │  VR  (VFB tied to VREF on top)
+   ════════ channel: VDD and VSS rails, VR, VGP, VBN, ENI, ENB, VREF, EN, TRIM2..0, IBIAS ════════
+                    ┌─ lawmote_bias (68.8 x 12.3 um) ───────────────────────┐
+ TRIM2..0 ────────> │ MB on VR -> VGB -> 4 + TRIM units ──────────> IBIAS  │   lawmote_en beside it
+                    │ VGP -> VBN diode (the buffer's tail)                  │
+                    └───────────────────────────────────────────────────────┘
 ```
 
 ## Results
 
-Every locked row of the specification (`signoff/lawmote.limits.toml`), before trim, then the project's own rows (`signoff/lawmote.toml`). Every figure below comes from the whole circuit in ngspice with lawmote_ref (core, start-up, Vref branch) simulated from its extracted layout (capacitance only) and the bias bank, buffer and enable buffer from their schematic netlists with the kit's junction areas and estimated wire loads; the sign-off's own table labels such a mixed circuit "schematic" in its netlist column. The drawn block's own configuration, `signoff/lawmote_ref.toml`, passes DRC, LVS and its row vr_drift on the extracted block alone (48.3 / 67.2 / 116.6 ppm/°C at tt / ss / ff, limit 250). What is not met or not built stands in `signoff/pending`.
+Every locked row of the specification (`signoff/lawmote.limits.toml` and each drawn cell's `signoff/lawmote_*.limits.toml`), before trim, then the project's own rows. The rows of run `lawmote` come from the whole circuit in ngspice with each of the four leaf blocks (lawmote_ref, lawmote_bias, lawmote_buf, lawmote_en) simulated from its own extracted layout (capacitance only) and the wiring between them from the assembled top's extraction less the leaves' (`make wires`); run `lawmote_ip` is the whole IP extracted as one; the other runs are each drawn block alone, extracted. Each drawn cell's configuration also passes DRC and LVS (the whole IP's its LEF check too). What is not met or not built stands in `signoff/pending`.
 
 <!-- results:begin -->
 <!-- generated by tools/datasheet.py (make datasheet) from the sign-off runs named below; do not edit by hand -->
@@ -67,37 +66,37 @@ Every locked row, before trim, then the project's own rows; the status is the ru
 
 On a machine with the kit (`$PDK_ROOT/ihp-sg13g2`), ngspice 45, KLayout, Magic, netgen and `signoff`:
 
-    make bench        # draws the layout if needed, then the settle bench at tt; CORNER=ss TEMP=-20 VDD=1.08 BENCH=drift select
-    make check        # what CI runs (.ci/run): the tests, make layout, signoff run on every configuration in signoff/, then signoff/pending
+    make bench        # draws the layouts and the wire loads if needed, then the settle bench at tt; CORNER=ss TEMP=-20 VDD=1.08 BENCH=drift select
+    make check        # what CI runs (.ci/run): the tests, make layout and wires, signoff run on every configuration in signoff/, then signoff/pending
 
-Both create the Python venv (`.venv`, pinned in `requirements.txt`) on first use. `make test` runs the tests alone. While designing, `signoff sim signoff/lawmote.toml BENCH --corner tt` runs one bench by hand; the benches' post scripts run `tools/python`, the project's venv, so run `make venv` (or `make test`) once first, and `make layout` so that the drawn block exists.
+Both create the Python venv (`.venv`, pinned in `requirements.txt`) on first use. `make test` runs the tests alone. While designing, `signoff sim signoff/lawmote.toml BENCH --corner tt` runs one bench by hand; the benches' post scripts run `tools/python`, the project's venv, so run `make venv` (or `make test`) once first, and `make wires` so that every drawn cell and the wire loads exist.
 
 Longer runs, outside CI, each writing its record into `docs/`:
-- `make layout` draws `build/gds/lawmote_ref.gds` from `layout/lawmote_ref.py`; `make extract` writes its extracted netlist (`signoff extract`); `make layout-png` redraws `docs/lawmote_ref_layout.png`.
+- `make layout` draws each leaf (`build/gds/lawmote_{ref,buf,bias,en}.gds` from `layout/lawmote_*.py`, each a file target on its script and on the shared helpers `layout/lawmote_draw.py`) and the assembled top `build/gds/lawmote.gds` with its LEF `build/lef/lawmote.lef` (`layout/lawmote.py`); `make extract` writes every drawn cell's extracted netlist (`signoff extract`); `make wires` writes `build/wires/lawmote_wires.sp`, each inter-block net's top-level wiring alone (`tools/wires.py`: the top's extraction less the leaves'), which the whole-circuit benches add; `make layout-png` redraws `docs/lawmote_layout.png` and `docs/lawmote_ref_layout.png`.
 - `make mismatch` runs 300 fixed seeds of the mismatch bench at tt; `make mismatch CORNER=ss` (or `ff`) 100 seeds of the settle bench there (`SAMPLES=`), into `docs/mismatch.md`.
 - `make crossings` runs the settle, trim and stability benches once at each corner crossing of `crossings/lawmote_crossings.toml`, into `docs/crossings.md`.
 - `make model CORNER=ff VDD=1.32 DUTY=1e-3` prints the model's VREF(T) table beside the transistors', its IBIAS, its VREF σ from the kit's Pelgrom figures (beside the 300-seed record), the output noise (an estimate from `.noise`), the threshold error a supervisor sees over many wake cycles at that duty, and the average supply current there; each figure is labelled `model` and the record goes to `build/model/CORNER.json`. It runs the model bench, `bench/noise.sp` (through `noise/lawmote_noise.toml`, outside CI) and the settle bench at that corner and supply, a few minutes.
 - `make datasheet`, after `make check`, writes `docs/datasheet.md`, its plots (`docs/datasheet_*.png`) and the table above from the sign-off runs and `make model CORNER=tt`; every figure there names its run and its source (model, schematic or extracted).
 
-## Pins (top cell `lawmote`, `netlist/lawmote.sp`)
+## Pins (top cell `lawmote`, `netlist/lawmote.sp`; LEF `build/lef/lawmote.lef`, every pin on Metal2 at the block's edge)
 
 | pin | kind | meaning |
 |---|---|---|
-| VDD, VSS | supply | 1.08–1.32 V; VSS is the substrate |
-| EN | in, CMOS | 1 = on; 0 powers every block down and pulls VREF to VSS |
-| TRIM2..TRIM0 | in, static | IBIAS = 50 nA·(4 + code)/8; code 4 (100) is nominal; every row is taken at code 4 |
-| VREF | out | buffered reference, 0.60 V at tt (0.53–0.67 V over the corners), load up to 2 pF |
-| IBIAS | out | 50 nA sourced from VDD into a node held near 0.5 V |
+| VDD, VSS | supply, left edge | 1.08–1.32 V; VSS is the substrate; the rails run the block's width in its channel |
+| EN | in, CMOS, right edge | 1 = on; 0 powers every block down and pulls VREF to VSS |
+| TRIM2..TRIM0 | in, static, left edge | IBIAS = 50 nA·(4 + code)/8; code 4 (100) is nominal; every row is taken at code 4 |
+| VREF | out, right edge | buffered reference, 0.60 V at tt (0.53–0.67 V over the corners), load up to 2 pF |
+| IBIAS | out, left edge | 50 nA sourced from VDD into a node held near 0.5 V |
 
 ## Layout of the repository
 
-- `netlist/`: one hand-written SPICE subcircuit per block (`lawmote_nunit` the stacked NMOS unit, `lawmote_core`, `lawmote_startup`, `lawmote_vref`, `lawmote_ref` (hierarchy, the drawn unit), `lawmote_bias`, `lawmote_buf`, `lawmote_en`, `lawmote_open` (the whole circuit with VFB as a pin) and the top `lawmote`).
-- `layout/lawmote_ref.py`: the klayout.db script that draws lawmote_ref; `layout/lawmote_ref_png.py` its picture, `docs/lawmote_ref_layout.png`.
-- `bench/`: plain ngspice decks (`settle`, `drift`, `line`, `mismatch`, `stability`, `startup`, `trim`, `noise`, and `ref_drift` for the drawn block alone), each printing its figures as `name = value`; the model's decks are written by `lawmote/model.py` into its run folder.
+- `netlist/`: one hand-written SPICE subcircuit per block (`lawmote_nunit` the stacked NMOS unit, `lawmote_core`, `lawmote_startup`, `lawmote_vref`, `lawmote_ref` (hierarchy, the drawn unit), `lawmote_bias`, `lawmote_buf`, `lawmote_en`, `lawmote_open` (the whole circuit with VFB as a pin) and the top `lawmote`); `lawmote_ip.sp` brings every block and both levels into one file for the whole IP's LVS.
+- `layout/`: one klayout.db script per drawn cell (`lawmote_ref.py`, `lawmote_buf.py`, `lawmote_bias.py`, `lawmote_en.py`, and `lawmote.py`, which places the four leaves' GDS, wires them in one channel and writes the LEF), the shared drawing helpers `lawmote_draw.py`, and `layout_png.py`, which draws `docs/lawmote_layout.png` and `docs/lawmote_ref_layout.png`.
+- `bench/`: plain ngspice decks (`settle`, `drift`, `line`, `mismatch`, `stability`, `startup`, `trim`, `noise`; `ref_drift`, `buf_stability`, `bias_alone` and `en_leak` for each drawn leaf alone; `ip_settle` for the whole IP extracted as one), each printing its figures as `name = value`; the model's decks are written by `lawmote/model.py` into its run folder.
 - `lawmote/`: the measurement code (`raw.py` raw-file reader; `measure.py` settling finder, overshoot and wake charge, drift extractor, worst-case picker, ngspice log check) that the benches' post scripts call; `ekv.py`, the EKV charge relations and the specific-current extraction; `model.py`, the model and its command bench (`model` in `signoff/lawmote.toml`: the extraction sweeps of the devices that set VREF and IBIAS, the model, and the whole circuit over temperature, which it must match within 4 mV, row model_vref); `wake.py`, the noise and wake-cycle estimates; `tests/` their tests, `tests/cases/` their inputs, `tests/faults/` the planted faults.
-- `signoff/`: `lawmote.toml` (kind models, the whole circuit), `lawmote_ref.toml` (kind analog, the drawn block), the locked `lawmote.limits.toml` and `lawmote_ref.limits.toml` (equal copies, never edited) and `pending`. `crossings/lawmote_crossings.toml` adds the corner crossings and lies outside `signoff/`, so CI does not run it.
-- `docs/design-notes.md` (each design failure met: cause and fix), `docs/review.md` (each design-review finding and the run or test that shows it), `docs/crossings.md` and `docs/mismatch.md` (generated by `tools/crossings.py` and `tools/mismatch.py`), `docs/datasheet.md` and the table above (generated by `tools/datasheet.py`). `noise/lawmote_noise.toml` adds the noise bench to the whole circuit, outside `signoff/`.
+- `signoff/`: `lawmote.toml` (kind models, the whole circuit on the four extracted leaves), one configuration of kind analog per drawn cell (`lawmote_ref.toml`, `lawmote_buf.toml`, `lawmote_bias.toml`, `lawmote_en.toml`, and `lawmote_ip.toml` for the whole IP with its LEF), the locked `*.limits.toml` (equal copies of the lock, never edited) and `pending`. `crossings/lawmote_crossings.toml` adds the corner crossings and lies outside `signoff/`, so CI does not run it.
+- `docs/design-notes.md` (each design failure met: cause and fix), `docs/review.md` (each design-review finding and the run or test that shows it), `docs/crossings.md` and `docs/mismatch.md` (generated by `tools/crossings.py` and `tools/mismatch.py`), `docs/datasheet.md` and the table above (generated by `tools/datasheet.py`). `tools/wires.py` writes the inter-block wire loads (`make wires`). `noise/lawmote_noise.toml` adds the noise bench to the whole circuit, outside `signoff/`.
 
 ## Sign-off
 
-`signoff` is a tool the project needs (installed on the machine, not part of the project): `signoff run signoff/lawmote.toml` runs every bench at the tt, ss and ff corners of the lock, the mismatch samples and the planted faults, and compares the lock itself; `signoff run signoff/lawmote_ref.toml` runs DRC, LVS, the extraction and the drawn block's row with its layout fault. Only a last line of **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, and Lawmote is not signed off while anything does.
+`signoff` is a tool the project needs (installed on the machine, not part of the project): `signoff run signoff/lawmote.toml` runs every bench at the tt, ss and ff corners of the lock, the mismatch samples and the planted faults, and compares the lock itself; `signoff run signoff/lawmote_ref.toml` (and `lawmote_buf`, `lawmote_bias`, `lawmote_en`, `lawmote_ip`) runs DRC, LVS, the extraction, the LEF check where a LEF is given, and the drawn cell's row with its layout fault. `make check` runs all six and prints each one's time. Only a last line of **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, and Lawmote is not signed off while anything does.

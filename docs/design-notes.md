@@ -138,3 +138,19 @@ The model (`lawmote/model.py`) against the whole circuit with lawmote_ref extrac
 - **A second operating point failed at ss, −20 °C** ("timestep too small" after the `op`). Cause: ngspice kept the first solution's state for the noise analysis's own operating point. Fix: `reset` between `op` and `noise`.
 - **The spectrum was empty.** `.noise` saves nothing under a `.save` list. Fix: `save all` before it.
 - **`.noise` refused to run.** It needs an AC value on its input source, and ngspice refuses it under KLU. Fix: `VDD … AC 1` and `.options sparse`.
+
+## The whole IP drawn
+
+The three other leaves drawn (`layout/lawmote_buf.py`, `layout/lawmote_bias.py`, `layout/lawmote_en.py`), the top assembled from the four leaves' GDS (`layout/lawmote.py`), and the wiring between blocks taken from the assembly (`tools/wires.py`). "Own run" is `signoff run signoff/lawmote_X.toml`; "--only" runs of drc and lvs while drawing.
+
+- **Drawing helpers shared.** The boxes, contact rows, vias, PCell placement, ties and the last step (flatten, drop the PCells' pin and substrate-marker layers, write) moved to `layout/lawmote_draw.py`; lawmote_ref's GDS from the changed script is the same cell (an XOR of every layer against the GDS before the move is empty, the labels equal).
+- **Buffer: pSD notches (pSD.b, 6 places).** The single-finger 4/4 µm PMOS of the load, 0.6 µm apart, left 0.24 µm between their own pSD. Fix: one pSD over the row, 0.3 µm past the actives, as the PCells' own.
+- **Buffer: Metal2 notch and endcaps (M2.b, M2.c1).** A 0.30 µm strap between 0.39 µm via pads 0.18 µm apart left a notch; the bands' dummies reached the VSS rail on a Metal2 wire ending at its Via1. Fix: every strap as tall as the pads (0.39 µm); a pad at the wire's end.
+- **Buffer: the stability bench's operating point came from ngspice's transient fallback at ss, −20 °C** (the sign-off noted it; tt and ff converged by source stepping). Cause: Newton does not converge from any guess on this self-biased circuit, even from the tt operating point on every inner net the extraction keeps (the buffer's g, tail, x1, x2 and lawmote_ref's labelled nets), and source stepping gave up under the configuration's reltol of 1e-4. Fix: the full set of guesses and a relative tolerance of 1e-3 for this deck: source stepping then finishes at every corner (VREF moves by 0.05 mV at ss, pm_deg by less than 0.01°; `signoff sim … buf_stability`, extracted buffer). A plain Newton operating point was not reached.
+- **Buffer: the planned 32 µm width.** Each upper input device (32/4 µm in 8 fingers) is 35 µm long in one row. Fix: each as two 4-finger halves, one above the other over its own lower device, so the two stacks stand side by side, mirror images about the tail's axis; the block is 36.4 × 27.6 µm, and the whole IP still lies within its 6,000 µm² target.
+- **Bias bank: the operating point of its own bench** (`bias_alone`). The enabled `.op` never converged by Newton, even from exact guesses; at ss, −20 °C ngspice fell back to a transient operating point that read 48.68 nA against the settled 48.86. Cause: the reference's self-biased core (lawmote_ref's schematic drives VR and VGP) and its many inner stack nodes that no guess reaches. Fix: a transient from the disabled state (its operating point by Newton from guesses at the power-down levels), ENI and ENB switched at 1 µs, IBIAS averaged over 28–30 µs; the project row bias_settled holds the last step under 0.5 nA (at most 0.0003 nA).
+- **Bias bank: first DRC pass.** M1.a, a sliver beside the tie rail's end: the VSS strap aligned with the rail. M2.b, the VDD stub's two via stacks 0.06 µm apart: one Metal2 pad over both.
+- **Bias bank: trim switch leakage (seen, not a failure).** At ff, 85 °C each off trim switch (XS0..2, 0.5/0.3 µm) leaks about 0.3 nA into IBIAS, so the steps are uneven there (5.53 / 5.83 / 6.13 nA for TRIM0 / 1 / 2, extracted bank alone, all eight codes, a design run outside the sign-off) though monotonic; at tt, 27 °C they are 6.005–6.013 nA. A longer or stacked switch would cut it; the project row trim_step (≥ 3 nA) holds.
+- **Top: the area target.** The first assembly, with 1.5 µm margins and a 1.0 µm track pitch, was 111.8 × 56.5 µm = 6,311 µm². Fix: tracks at 0.8 µm pitch (the rails 0.6 µm wide), 1.0 µm margins, the bias bank's bottom on the block's edge: 110.3 × 51.5 µm = 5,675 µm².
+- **Top: the rails' right ends under no PIN or OBS** (the sign-off's lef check). The VDD and VSS rails ran to the right edge, where the LEF has neither a pin nor Metal2 obstruction. Fix: the rails stop at the edge's margin; their pins are at the left edge.
+- **Top: lawmote_ref's ports are inside the block.** It was drawn before the port-stub convention, with its ports on Metal2 tracks in its middle channel. Fix (no change to lawmote_ref): the top takes each port down by a straight Metal3 wire from a Via2 on its track, at an x where the block has no Metal3 within 0.36 µm (found from the GDS and checked by the script each time it runs).
