@@ -93,7 +93,8 @@ Attempts at lawmote:spec:drift with vref_typ and vref_corners held, each at tt, 
 - **Attempt 1 (kept).** A bounded injector, 0.3/16 µm (about 1.5 µA), and a faster release: two sense units instead of one (I0/4 against I0/32, 8:1 when running) into an arming capacitor of 25 fF instead of 50. Design sweep at tt 27 °C over injector 0.5/8, 0.3/16, 0.15/32 µm, CS 50 and 25 fF and one or two sense units: overshoot 0.9 % and settle 0.98 µs at that point, against 22 % and 1.52 µs. Sign-off sims (`signoff sim signoff/lawmote.toml settle --corner tt|ss|ff`, schematic): overshoot_pct 0.24–2.74 % (worst ff, 27 °C), settle 0.94–1.77 µs (worst ss, −20 °C), q_wake_pc 7.8–16.2 pC. The supply-ramp start-up still starts before the ramp ends at tt, ss and ff, −20 and 85 °C (design sweep of the startup deck), so 25 fF still arms S.
 - **Attempt 2 (not kept).** The settle aim of 1.2 µs is missed at ss and ff, −20 °C, where VR climbs slowly into the buffer's 128 µm² upper input gate. Shorter upper input devices (16/2 µm or 8/1 µm at the same W/L, a quarter or an eighth of the gate) with attempt 1's start-up: settle 1.36 µs at tt (no faster) and overshoot up to 8.6 % at ff, −20 °C, since VR then follows VGP's dip (design sweep). Not kept.
 - **On the extracted core.** With lawmote_ref simulated from its layout (`signoff run signoff/lawmote.toml`, 2026-12-25), overshoot_pct is 1.1–3.2 % at tt and ss but 4.3–6.4 % at ff (worst −20 °C), and settle 1.36–1.82 µs (worst tt, −20 °C; 1.61 µs at tt, 27 °C against 1.01 µs on the schematic); q_wake_pc 8.6–16.9 pC (ss −20 °C to ff 85 °C; the settle runs of `.ci/run` on a fresh clone of e1a3af5). Cause: the extraction's wiring, about 85 fF on VGN (its track and the pair's poly line run the 70 µm of the block) and 45 fF on VGP, against the 3 and 8 fF estimated before; the slow gate lines lag the injector's release further.
-- **Row.** settle_overshoot, overshoot_pct ≤ 7 % at every corner and −20, 27, 85 °C (a project row in `signoff/lawmote.toml`), at the level met on the extracted core; the aim of 5 % is met on the schematic only (2.7 %) and is missed on the extracted core at ff (6.4 %). The settle aim of 1.2 µs is missed (1.36–1.82 µs extracted); the specification's settle row (3 µs) is met.
+- **Row, while only lawmote_ref was drawn.** settle_overshoot, overshoot_pct ≤ 7 % at every corner and −20, 27, 85 °C (a project row in `signoff/lawmote.toml`), at the level met then; the aim of 5 % was met on the schematic only (2.7 %) and missed on the extracted core at ff (6.4 %).
+- **With every block drawn.** With the four leaves simulated from their extracted layouts and the wiring between them from the assembled top (`signoff run signoff/lawmote.toml`, 2026-12-25, this design's first run of it), overshoot_pct is 0.56–4.41 % (worst ff, −20 °C) and settle 1.18–1.85 µs (worst ff, −20 °C); the whole IP extracted as one (`signoff run signoff/lawmote_ip.toml`) gives 0.59–4.40 % and 1.30–1.86 µs. Which change lowered it (the extracted buffer, bias bank and enable buffer, or the extracted wiring in place of the estimated loads) was not isolated: no run splits them. The aim of 5 % is met at every corner and temperature, so the row is now the aim, overshoot_pct ≤ 5 %. The settle aim of 1.2 µs is still missed; the specification's settle row (3 µs) is met.
 
 ## VR's hot rise at ff
 
