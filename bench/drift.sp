@@ -5,18 +5,27 @@
 .include ../netlist/lawmote_ref.sp
 .include ../netlist/lawmote_open.sp
 .include ../netlist/lawmote.sp
+* the wiring between the blocks, from the assembled top's extraction (make wires), on the
+* hierarchy's nets by name
+.include ../build/wires/lawmote_wires.sp
 VDD vdd 0 {vdd}
 REN vdd en 1k
 RT2 vdd trim2 1k
 RT1 trim1 0 1k
 RT0 trim0 0 1k
 XDUT vdd 0 en trim0 trim1 trim2 vref ibias lawmote
+XW 0 xdut.xo.eni xdut.xo.enb xdut.xo.vgp xdut.xo.vr xdut.xo.vbn vref ibias en trim0 trim1 trim2 lawmote_wires
 CL vref 0 2p
 VIB ibias 0 0.5
 * a start for the operating point on the running branch (a guess only, not a constraint), on
 * nets that keep their names in the extracted lawmote_ref: the top cell's nets and its ports
 * VGP, VR and labelled net VGN (the post script fails the run on a guess at a missing node)
 .nodeset v(xdut.xo.vgp)={vdd-0.35} v(xdut.xo.vr)=0.53 v(xdut.xo.xref.vgn)=0.18 v(vref)=0.6
+* Newton's iteration budget for the operating point (itl1) and each sweep point (itl2): with
+* ngspice's defaults (100 and 50) the sweep's first point at -20 C fell back to a transient
+* operating point at tt; with these it converges by Newton and gmin or source stepping at
+* tt, ss and ff (the post script's log check fails the run otherwise)
+.option itl1=1000 itl2=1000
 .control
 save v(vref) i(vib)
 dc temp -20 85 1

@@ -5,12 +5,16 @@
 * Prints pm_deg (180 + phase of T where |T| = 1), ugf_hz, dc_gain_db, ibias_na and ibias_min_na.
 .include ../netlist/lawmote_ref.sp
 .include ../netlist/lawmote_open.sp
+* the wiring between the blocks, from the assembled top's extraction (make wires), on the
+* hierarchy's nets by name
+.include ../build/wires/lawmote_wires.sp
 VDD vdd 0 {vdd}
 REN vdd en 1k
 RT2 vdd trim2 1k
 RT1 trim1 0 1k
 RT0 trim0 0 1k
 XDUT vdd 0 en trim0 trim1 trim2 vfb vref ibias lawmote_open
+XW 0 xdut.eni xdut.enb xdut.vgp xdut.vr xdut.vbn vref ibias en trim0 trim1 trim2 lawmote_wires
 VLOOP vfb vref DC 0 AC 1
 CL vref 0 2p
 VIB ibias 0 0.5
@@ -18,6 +22,11 @@ VIB ibias 0 0.5
 * nets that keep their names in the extracted lawmote_ref: the top cell's nets and its ports
 * VGP, VR and labelled net VGN (the post script fails the run on a guess at a missing node)
 .nodeset v(xdut.vgp)={vdd-0.35} v(xdut.vr)=0.53 v(xdut.xref.vgn)=0.18 v(vref)=0.6
+* Newton's iteration budget (itl1) and finer source stepping (srcsteps): with ngspice's
+* defaults the AC operating point at ss came from its transient fallback; with these it
+* converges by source stepping at tt, ss and ff (the post script's log check fails the run
+* otherwise)
+.option itl1=1000 srcsteps=200
 .control
 save v(vref) v(vfb) i(vib)
 op

@@ -15,7 +15,9 @@ given names) and ``t_settle_us``, the largest, all in microseconds, and
 above the final value after any live edge), and with --supply i(vdd) also
 ``q_wake_pc`` (the supply charge over the first 3 us after the first edge).
 log prints nothing and exits non-zero when an ngspice log warns that a .nodeset
-or .ic names a node the circuit lacks (a guess lost to renamed nets)::
+or .ic names a node the circuit lacks (a guess lost to renamed nets), or shows
+that an operating point came from ngspice's transient fallback (after gmin and
+source stepping failed: the point may be short of settled, or a latch undecided)::
 
     python -m lawmote.measure log $SIGNOFF_DIR/run.log Without --dead-as-span a dead or stuck output (final value
 outside the window) gives no figure and a non-zero exit; with it, that edge's
@@ -299,6 +301,16 @@ def unknown_nodes(log_text):
     return [m.group(1).rstrip(",") for m in UNKNOWN_NODE.finditer(log_text)]
 
 
+TRANSIENT_OP = re.compile(r"^\s*Note:\s*Transient op started", re.IGNORECASE | re.MULTILINE)
+
+
+def transient_fallbacks(log_text):
+    """Line numbers (from 1) at which an ngspice log says it took an operating point from its
+    transient fallback ("Note: Transient op started"), which it does, with only a note, when
+    Newton, gmin stepping and source stepping all failed."""
+    return [log_text.count("\n", 0, m.start()) + 1 for m in TRANSIENT_OP.finditer(log_text)]
+
+
 def _log(args):
     path = Path(args.log)
     if not path.is_file():
@@ -309,6 +321,10 @@ def _log(args):
     missing = unknown_nodes(text)
     if missing:
         raise ValueError(f"{path}: guesses on non-existent nodes: {', '.join(missing)}")
+    fallbacks = transient_fallbacks(text)
+    if fallbacks:
+        raise ValueError(f"{path}: operating point from ngspice's transient fallback at line "
+                         f"{', '.join(map(str, fallbacks))}: converge it by Newton (guesses, iteration budget)")
     return []
 
 
@@ -355,7 +371,8 @@ def _parser():
     d.add_argument("--plot", type=_plot, help="plot index or name when the file holds several")
     d.set_defaults(run=_drift)
 
-    g = sub.add_parser("log", help="fail when an ngspice log warns of a .nodeset or .ic on a non-existent node")
+    g = sub.add_parser("log", help="fail when an ngspice log warns of a .nodeset or .ic on a non-existent node, "
+                                   "or took an operating point from its transient fallback")
     g.add_argument("log")
     g.set_defaults(run=_log)
     return p

@@ -424,6 +424,9 @@ XW 0 xdut.xo.eni xdut.xo.enb xdut.xo.vgp xdut.xo.vr xdut.xo.vbn vref ibias en tr
 CL vref 0 2p
 VIB ibias 0 0.5
 .nodeset v(xdut.xo.vgp)={{vdd-0.35}} v(xdut.xo.vr)=0.53 v(vref)=0.6
+* Newton's budget for the operating point and each sweep point, as the drift bench's: with
+* ngspice's defaults the first point fell back to a transient operating point at tt and ss
+.option itl1=1000 itl2=1000
 .control
 set num_threads=1
 save v(vref) v(xdut.xo.vr) v(xdut.xo.vgp) i(vib) i(vdd)

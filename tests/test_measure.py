@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from lawmote import measure  # noqa: E402
 from lawmote.measure import (OutsideWindow, charge, drift_ppm_per_c, drift_slope_ppm_per_c, main, overshoot_pct,
                              settling_time, unknown_nodes, value_at, worst)
 
@@ -299,3 +300,22 @@ def test_cli_log_on_ngspice(tmp_path):
     assert done.returncode == 0, done.stdout + done.stderr
     assert unknown_nodes(log.read_text()) == ["x1.gone"]
     assert main(["log", str(log)]) == 1
+
+
+def test_transient_fallback_in_a_log_fails(capsys):
+    log = ROOT / "tests" / "cases" / "transient_fallback.log"
+    text = log.read_text()
+    assert measure.transient_fallbacks(text) == [17]
+    assert main(["log", str(log)]) == 1
+    err = capsys.readouterr().err
+    assert "transient fallback" in err and "line 17" in err
+
+
+def test_stepping_that_converges_is_no_fallback(tmp_path, capsys):
+    text = (ROOT / "tests" / "cases" / "transient_fallback.log").read_text()
+    converged = text.replace("Warning: source stepping failed\nNote: Transient op started\n"
+                             "Note: Transient op finished successfully\n", "Note: Source stepping completed\n")
+    assert "Transient op" not in converged
+    (tmp_path / "run.log").write_text(converged)
+    assert measure.transient_fallbacks(converged) == []
+    assert main(["log", str(tmp_path / "run.log")]) == 0 and capsys.readouterr().out == ""

@@ -1,6 +1,6 @@
 # Lawmote review table
 
-One line for each finding of the design reviews (R1–R12 of the plan, R13–R18 of the first circuit, R19–R23 of the plan for the drawn block and the model), with the test or run that shows it and its result. "Sign-off run of the model" is `signoff run signoff/lawmote.toml` on 2026-12-25 with the model bench and the X-mirror fault in it (SIGNOFF PASS; its figures are in the README's table and `docs/datasheet.md`). "Sign-off run" is `signoff run signoff/lawmote.toml` on 2026-12-25 (last in `.ci/run` on a fresh clone of e1a3af5) with lawmote_ref simulated from its extracted layout and the bias bank, buffer and enable buffer from their schematics (the README's table); "drawn-block run" is `signoff run signoff/lawmote_ref.toml` on the same day. Rows R1–R12 first gave their results on the schematic; where the extracted figures differ they are given.
+One line for each finding of the design reviews (R1–R12 of the plan, R13–R18 of the first circuit, R19–R23 of the plan for the drawn block and the model, R24–R29 of the review of the model and the drawn reference and of the plan for the whole IP and the trim; R26–R28 belong to the VREF trim, which is not built yet, and have no test or run yet), with the test or run that shows it and its result. "Sign-off run of the model" is `signoff run signoff/lawmote.toml` on 2026-12-25 with the model bench and the X-mirror fault in it (SIGNOFF PASS; its figures are in the README's table and `docs/datasheet.md`). "Sign-off run" is `signoff run signoff/lawmote.toml` on 2026-12-25 (last in `.ci/run` on a fresh clone of e1a3af5) with lawmote_ref simulated from its extracted layout and the bias bank, buffer and enable buffer from their schematics (the README's table); "drawn-block run" is `signoff run signoff/lawmote_ref.toml` on the same day. Rows R1–R12 first gave their results on the schematic; where the extracted figures differ they are given.
 
 | id | finding | test or run that shows it | result |
 |---|---|---|---|
@@ -27,3 +27,8 @@ One line for each finding of the design reviews (R1–R12 of the plan, R13–R18
 | R21 | an X-mirror fault in the layout alone would fail LVS and lose inner names | the slip is made in `netlist/lawmote_vref.sp` (m=5 → 4) and in the layout script's array (one X unit fewer) alike; `signoff run signoff/lawmote_ref.toml --only drc,lvs` on a patched copy | DRC and LVS pass on the patched copy (area unchanged, 1874.6 µm²); the fault is caught by spec:model_vref, 17.2–18.6 mV (sign-off run of the model) |
 | R22 | dummies not on one rail fail LVS | every dummy in `layout/lawmote_ref.py` has gate and both diffusions on its rail, a contact on every segment of a dummy stack | LVS match (drawn-block run) |
 | R23 | CI never draws the layout | `make check` depends on the file target build/gds/lawmote_ref.gds (`make layout`, from the script); the GDS is never committed | `.ci/run` on a fresh clone of e1a3af5 with an empty HOME drew it (70.84 × 26.46 µm) before the sign-off: green in 918 s, lawmote_ref SIGNOFF PASS, lawmote SIGNOFF OPEN with only model_vref open |
+| R25 | inter-block wire loads counted twice, or stale | `tools/wires.py` (`make wires`; `tests/test_wires.py`: known answers, the buffer's joined VFB/VREF, a negative rest taken as 0, missing or garbled netlists fail) writes `build/wires/lawmote_wires.sp`, each inter-block net's capacitance in the assembled top's extraction less the four leaves' own; `make check`, `bench`, `mismatch`, `crossings`, `model` and `datasheet` depend on it, and it on every GDS; only the models configuration's decks (settle, drift, line, mismatch, stability, startup, trim, noise, the model's circuit deck) attach it; `bench/ip_settle.sp` adds none | VGP: top 59.8 fF, leaves 47.9 fF (lawmote_ref's inner VGP wiring among them), wiring 11.9 fF; VR 15.6, ENI 17.3, ENB 18.6, VBN 20.3, VREF 2.4 fF (`make wires`, 2026-12-25). The models run beside the whole IP extracted as one: settle 1.82 against 1.84 µs at tt, −20 °C and 1.85 against 1.86 µs at ff, −20 °C; overshoot 4.41 against 4.40 % at ff, −20 °C (`signoff run signoff/lawmote.toml` and `signoff/lawmote_ip.toml`, 2026-12-25) |
+| R29 | make targets named only lawmote_ref.gds | every leaf GDS is a file target on its script and `layout/lawmote_draw.py`; the top's GDS and LEF on `layout/lawmote.py`, the helpers and the four leaves' GDS; the wire loads on every GDS; every simulating target on the wire loads; `make check` prints each configuration's time | `make bench` on a fresh clone (2026-12-25): the venv, the four leaves, the top, its LEF, the extractions and the wire loads built, then the settle bench at tt: 1 min 46 s, every row met |
+| R26 | the trim cannot land before it is drawn | open: the VREF trim is not built (listed in `signoff/pending`); its schematic, layout and pins are to land together | no test or run yet |
+| R27 | a ratio trim of matched MOS devices breaks the drift | open: the VREF trim is not built (listed in `signoff/pending`) | no test or run yet |
+| R28 | trim range against step | open: the VREF trim is not built (listed in `signoff/pending`) | no test or run yet |
