@@ -155,3 +155,4 @@ The three other leaves drawn (`layout/lawmote_buf.py`, `layout/lawmote_bias.py`,
 - **Top: the area target.** The first assembly, with 1.5 µm margins and a 1.0 µm track pitch, was 111.8 × 56.5 µm = 6,311 µm². Fix: tracks at 0.8 µm pitch (the rails 0.6 µm wide), 1.0 µm margins, the bias bank's bottom on the block's edge: 110.3 × 51.5 µm = 5,675 µm².
 - **Top: the rails' right ends under no PIN or OBS** (the sign-off's lef check). The VDD and VSS rails ran to the right edge, where the LEF has neither a pin nor Metal2 obstruction. Fix: the rails stop at the edge's margin; their pins are at the left edge.
 - **Top: lawmote_ref's ports are inside the block.** It was drawn before the port-stub convention, with its ports on Metal2 tracks in its middle channel. Fix (no change to lawmote_ref): the top takes each port down by a straight Metal3 wire from a Via2 on its track, at an x where the block has no Metal3 within 0.36 µm (found from the GDS and checked by the script each time it runs).
+- **Operating points from ngspice's transient fallback (review R24).** The whole circuit's drift bench at tt (the sweep's first point, −20 °C), its stability bench at ss (earlier runs: line at ss too), the model's sweep at tt and ss and the buffer's own stability bench at ss took their operating point from the fallback, which ngspice only notes. Cause: Newton from the guesses does not converge on this self-biased circuit with its many inner stack nodes, and gmin and source stepping gave up within ngspice's default budgets (itl1 100, itl2 50, source steps). Fix: more Newton iterations for the operating point and each sweep point (`itl1=1000 itl2=1000` in drift, line and the model's sweep), finer source stepping in the stability bench (`srcsteps=200`), and the buffer bench's own fix above; `lawmote.measure log` now fails any such run. Every one now converges by gmin or source stepping at tt, ss and ff; plain Newton is still not reached.
