@@ -303,7 +303,7 @@ def test_cli_log_on_ngspice(tmp_path):
 
 
 def test_transient_fallback_in_a_log_fails(capsys):
-    log = ROOT / "tests" / "cases" / "transient_fallback.log"
+    log = ROOT / "tests" / "cases" / "transient_fallback_log.txt"
     text = log.read_text()
     assert measure.transient_fallbacks(text) == [17]
     assert main(["log", str(log)]) == 1
@@ -312,7 +312,7 @@ def test_transient_fallback_in_a_log_fails(capsys):
 
 
 def test_stepping_that_converges_is_no_fallback(tmp_path, capsys):
-    text = (ROOT / "tests" / "cases" / "transient_fallback.log").read_text()
+    text = (ROOT / "tests" / "cases" / "transient_fallback_log.txt").read_text()
     converged = text.replace("Warning: source stepping failed\nNote: Transient op started\n"
                              "Note: Transient op finished successfully\n", "Note: Source stepping completed\n")
     assert "Transient op" not in converged
