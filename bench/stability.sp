@@ -22,11 +22,16 @@ VIB ibias 0 0.5
 * nets that keep their names in the extracted lawmote_ref: the top cell's nets and its ports
 * VGP, VR and labelled net VGN (the post script fails the run on a guess at a missing node)
 .nodeset v(xdut.vgp)={vdd-0.35} v(xdut.vr)=0.53 v(xdut.xref.vgn)=0.18 v(vref)=0.6
-* Newton's iteration budget (itl1) and finer source stepping (srcsteps): with ngspice's
-* defaults the AC operating point at ss came from its transient fallback; with these it
-* converges by source stepping at tt, ss and ff (the post script's log check fails the run
-* otherwise)
-.option itl1=1000 srcsteps=200
+* Newton's iteration budget for the operating point (itl1) and for each gmin step (itl2), and
+* gmin steps of 3 rather than 10 (gminfactor). At -20 C the nodes between the off stacked
+* power-down devices see 1e-14 S or less (the kit's PSP adds no gmin), Newton from the guesses
+* diverges, and gmin stepping meets a fold near 1.9 nS where the low-current branch it follows
+* ends. With ngspice's defaults the operating point at ss came from its transient fallback;
+* finer source stepping (srcsteps=200) cured ss but found no operating point at all at the
+* crossings ff_cold and fs. With these the op and the AC analysis's own operating point
+* converge by gmin stepping at tt, ss, ff and every crossing (the post script's log check
+* fails the run otherwise)
+.option itl1=1000 itl2=1000 gminfactor=3
 .control
 save v(vref) v(vfb) i(vib)
 op

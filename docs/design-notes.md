@@ -155,4 +155,8 @@ The three other leaves drawn (`layout/lawmote_buf.py`, `layout/lawmote_bias.py`,
 - **Top: the area target.** The first assembly, with 1.5 µm margins and a 1.0 µm track pitch, was 111.8 × 56.5 µm = 6,311 µm². Fix: tracks at 0.8 µm pitch (the rails 0.6 µm wide), 1.0 µm margins, the bias bank's bottom on the block's edge: 110.3 × 51.5 µm = 5,675 µm².
 - **Top: the rails' right ends under no PIN or OBS** (the sign-off's lef check). The VDD and VSS rails ran to the right edge, where the LEF has neither a pin nor Metal2 obstruction. Fix: the rails stop at the edge's margin; their pins are at the left edge.
 - **Top: lawmote_ref's ports are inside the block.** It was drawn before the port-stub convention, with its ports on Metal2 tracks in its middle channel. Fix (no change to lawmote_ref): the top takes each port down by a straight Metal3 wire from a Via2 on its track, at an x where the block has no Metal3 within 0.36 µm (found from the GDS and checked by the script each time it runs).
-- **Operating points from ngspice's transient fallback (review R24).** The whole circuit's drift bench at tt (the sweep's first point, −20 °C), its stability bench at ss (earlier runs: line at ss too), the model's sweep at tt and ss and the buffer's own stability bench at ss took their operating point from the fallback, which ngspice only notes. Cause: Newton from the guesses does not converge on this self-biased circuit with its many inner stack nodes, and gmin and source stepping gave up within ngspice's default budgets (itl1 100, itl2 50, source steps). Fix: more Newton iterations for the operating point and each sweep point (`itl1=1000 itl2=1000` in drift, line and the model's sweep), finer source stepping in the stability bench (`srcsteps=200`), and the buffer bench's own fix above; `lawmote.measure log` now fails any such run. Every one now converges by gmin or source stepping at tt, ss and ff; plain Newton is still not reached.
+- **Operating points from ngspice's transient fallback (review R24).** The whole circuit's drift bench at tt (the sweep's first point, −20 °C), its stability bench at ss (earlier runs: line at ss too), the model's sweep at tt and ss and the buffer's own stability bench at ss took their operating point from the fallback, which ngspice only notes. Cause: Newton from the guesses does not converge on this self-biased circuit with its many inner stack nodes, and gmin and source stepping gave up within ngspice's default budgets (itl1 100, itl2 50, source steps). Fix: more Newton iterations for the operating point and each sweep point (`itl1=1000 itl2=1000` in drift, line and the model's sweep), finer gmin steps in the stability bench (`itl2=1000 gminfactor=3`), and the buffer bench's own fix above; `lawmote.measure log` now fails any such run. Every one now converges by gmin or source stepping at tt, ss and ff; plain Newton is still not reached.
+- **Stability bench at the crossings.** The first fix for the stability bench, finer source stepping (`srcsteps=200`), met tt, ss and ff but found no operating point at all at the crossing corners ff_cold and fs ("Transient op failed, timestep too small"; `signoff sim crossings/lawmote_crossings.toml stability`), and failed 5 of a design grid of 30 conditions (5 processes × 3 temperatures × 2 supplies). Cause: at −20 °C the nodes between the off stacked power-down devices see 1e-14 S or less (the kit's PSP adds no gmin), Newton from the guesses diverges, and dynamic gmin stepping meets a fold near 1.9 nS where the low-current branch it follows ends; whether a run jumps it depends on changes that mean nothing electrically (a 1 fF capacitor with no DC effect flipped 2 of 4 hard cases). A global `rshunt` worked only in a narrow range and stopped working once every block was extracted. Fix: `itl1=1000 itl2=1000 gminfactor=3` (gmin steps of 3 instead of 10; 2 to 5 all work): the op and the AC analysis's own operating point converge by gmin stepping at tt, ss, ff and the seven crossings, 30 of 30 on the grid, 55 of 55 with drift and line (design runs). Options are judged over such a grid, not at three corners; the log check guards a regression. A circuit-side cure (a defined level on the stacks' inner nodes while off) is not made.
+- **Enable buffer: Metal1 spacing.** ENB's Metal1 along inverter 2's PMOS gate bar came 0.155 µm from the PMOS contact's Metal1 (rule 0.18). Fix: the bar 0.1 µm further from the active (seen in the script's geometry before DRC).
+- **Enable buffer: poly on the active.** The first NMOS poly bar started on the active's edge, over the shared diffusion. Fix: the bar starts 0.1 µm above the active, short gate extensions join it.
+- **Enable buffer: its bench.** The off current is read from a transient after it settles (no fallback operating point can hide there); the blocks' gate loads on ENI and ENB sit on a supply of their own, so their leakage is not counted as the buffer's. Extracted, at ff: 0.550 nA (limit 20); the project row en_off_levels holds ENB − ENI at 99.997 % of VDD in that state, so a dead or stuck buffer, which would also draw little, fails.

@@ -27,7 +27,7 @@ One line for each finding of the design reviews (R1–R12 of the plan, R13–R18
 | R21 | an X-mirror fault in the layout alone would fail LVS and lose inner names | the slip is made in `netlist/lawmote_vref.sp` (m=5 → 4) and in the layout script's array (one X unit fewer) alike; `signoff run signoff/lawmote_ref.toml --only drc,lvs` on a patched copy | DRC and LVS pass on the patched copy (area unchanged, 1874.6 µm²); the fault is caught by spec:model_vref, 17.2–18.6 mV (sign-off run of the model) |
 | R22 | dummies not on one rail fail LVS | every dummy in `layout/lawmote_ref.py` has gate and both diffusions on its rail, a contact on every segment of a dummy stack | LVS match (drawn-block run) |
 | R23 | CI never draws the layout | `make check` depends on the file target build/gds/lawmote_ref.gds (`make layout`, from the script); the GDS is never committed | `.ci/run` on a fresh clone of e1a3af5 with an empty HOME drew it (70.84 × 26.46 µm) before the sign-off: green in 918 s, lawmote_ref SIGNOFF PASS, lawmote SIGNOFF OPEN with only model_vref open |
-| R24 | operating points from ngspice's transient fallback | `lawmote.measure log` (the post script of drift, line, stability, ref_drift, buf_stability and the noise bench) now also fails a run whose log shows "Transient op started" (`tests/test_measure.py::test_transient_fallback_in_a_log_fails` on `tests/cases/transient_fallback_log.txt`, trimmed from the buffer bench's log at ss, and `::test_stepping_that_converges_is_no_fallback`); the drift and line decks set Newton's budget (`.option itl1=1000 itl2=1000`), the stability deck `itl1=1000 srcsteps=200`, the buffer's own bench its guesses on every surviving net and `reltol=1e-3` for its operating point, the model's sweep the drift deck's budget | no transient operating point at tt, ss or ff in drift, line, stability, ref_drift, buf_stability and the model's sweep (`signoff sim`, 2026-12-25; each log read); the figures are unchanged: drift 40.97 / 55.89 / 109.28 ppm/°C (40.99 / 55.89 / 109.28 before at tt / ss / ff), line 9.79 / 8.68 / 10.39 mV/V, pm 85.97 / 86.59 / 85.40° with the new wire loads. Plain Newton from the guesses alone still fails: gmin or source stepping completes it. The model's command bench does not yet fail on a fallback (not checked by its own code) |
+| R24 | operating points from ngspice's transient fallback | `lawmote.measure log` (the post script of drift, line, stability, ref_drift, buf_stability and the noise bench) now also fails a run whose log shows "Transient op started" (`tests/test_measure.py::test_transient_fallback_in_a_log_fails` on `tests/cases/transient_fallback_log.txt`, trimmed from the buffer bench's log at ss, and `::test_stepping_that_converges_is_no_fallback`); the drift and line decks set Newton's budget (`.option itl1=1000 itl2=1000`), the stability deck `itl1=1000 itl2=1000 gminfactor=3` (finer gmin steps; `srcsteps=200`, tried first, met tt, ss and ff but found no operating point at all at the crossings ff_cold and fs), the buffer's own bench its guesses on every surviving net and `reltol=1e-3` for its operating point, the model's sweep the drift deck's budget | no transient operating point at tt, ss or ff in drift, line, stability, ref_drift, buf_stability and the model's sweep (`signoff sim`, 2026-12-25; each log read), nor for drift, line and stability at the seven crossing corners of `crossings/lawmote_crossings.toml` (`signoff sim` of each, design runs; `make crossings` was not rerun); the sign-off's note is gone from every configuration (`.ci/run`); the figures are unchanged: drift 40.97 / 55.89 / 109.28 ppm/°C (40.99 / 55.89 / 109.28 before at tt / ss / ff), line 9.79 / 8.68 / 10.39 mV/V, pm 85.97 / 86.59 / 85.40° with the new wire loads. Plain Newton from the guesses alone still fails: gmin or source stepping completes it. The model's command bench does not yet fail on a fallback (not checked by its own code) |
 | R25 | inter-block wire loads counted twice, or stale | `tools/wires.py` (`make wires`; `tests/test_wires.py`: known answers, the buffer's joined VFB/VREF, a negative rest taken as 0, missing or garbled netlists fail) writes `build/wires/lawmote_wires.sp`, each inter-block net's capacitance in the assembled top's extraction less the four leaves' own; `make check`, `bench`, `mismatch`, `crossings`, `model` and `datasheet` depend on it, and it on every GDS; only the models configuration's decks (settle, drift, line, mismatch, stability, startup, trim, noise, the model's circuit deck) attach it; `bench/ip_settle.sp` adds none | VGP: top 59.8 fF, leaves 47.9 fF (lawmote_ref's inner VGP wiring among them), wiring 11.9 fF; VR 15.6, ENI 17.3, ENB 18.6, VBN 20.3, VREF 2.4 fF (`make wires`, 2026-12-25). The models run beside the whole IP extracted as one: settle 1.82 against 1.84 µs at tt, −20 °C and 1.85 against 1.86 µs at ff, −20 °C; overshoot 4.41 against 4.40 % at ff, −20 °C (`signoff run signoff/lawmote.toml` and `signoff/lawmote_ip.toml`, 2026-12-25) |
 | R29 | make targets named only lawmote_ref.gds | every leaf GDS is a file target on its script and `layout/lawmote_draw.py`; the top's GDS and LEF on `layout/lawmote.py`, the helpers and the four leaves' GDS; the wire loads on every GDS; every simulating target on the wire loads; `make check` prints each configuration's time | `make bench` on a fresh clone (2026-12-25): the venv, the four leaves, the top, its LEF, the extractions and the wire loads built, then the settle bench at tt: 1 min 46 s, every row met |
 | R26 | the trim cannot land before it is drawn | open: the VREF trim is not built (listed in `signoff/pending`); its schematic, layout and pins are to land together | no test or run yet |
