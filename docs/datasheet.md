@@ -9,13 +9,13 @@ Every figure names its run and its source: **extracted** is a circuit simulated 
 
 ## Runs
 
-- `lawmote`: signoff run signoff/lawmote.toml (`build/signoff/lawmote`, values.csv of 2026-12-25 17:07 UTC); verdict PASS; lawmote_ref, lawmote_bias, lawmote_buf, lawmote_en, each from its extracted layout (capacitance); the files it read are unchanged in the checkout.
-- `lawmote_ip`: signoff run signoff/lawmote_ip.toml (`build/signoff/lawmote_ip`, values.csv of 2026-12-25 17:11 UTC); verdict PASS; lawmote from its extracted layout (capacitance) alone; the files it read are unchanged in the checkout.
-- `lawmote_ref`: signoff run signoff/lawmote_ref.toml (`build/signoff/lawmote_ref`, values.csv of 2026-12-25 17:11 UTC); verdict PASS; lawmote_ref from its extracted layout (capacitance) alone; the files it read are unchanged in the checkout.
-- `lawmote_buf`: signoff run signoff/lawmote_buf.toml (`build/signoff/lawmote_buf`, values.csv of 2026-12-25 17:09 UTC); verdict PASS; lawmote_buf from its extracted layout (capacitance) alone; the files it read are unchanged in the checkout.
-- `lawmote_bias`: signoff run signoff/lawmote_bias.toml (`build/signoff/lawmote_bias`, values.csv of 2026-12-25 17:09 UTC); verdict PASS; lawmote_bias from its extracted layout (capacitance) alone; the files it read are unchanged in the checkout.
-- `lawmote_en`: signoff run signoff/lawmote_en.toml (`build/signoff/lawmote_en`, values.csv of 2026-12-25 17:09 UTC); verdict PASS; lawmote_en from its extracted layout (capacitance) alone; the files it read are unchanged in the checkout.
-- The checkout's commit when this was generated: cb01a6b (a sign-off run records no commit; the inputs each run read are compared with the checkout above).
+- `lawmote`: signoff run signoff/lawmote.toml (`build/signoff/lawmote`, values.csv of 2026-12-25 17:51 UTC); verdict PASS; lawmote_ref, lawmote_bias, lawmote_buf, lawmote_en, each from its extracted layout (capacitance); the files it read are unchanged in the checkout.
+- `lawmote_ip`: signoff run signoff/lawmote_ip.toml (`build/signoff/lawmote_ip`, values.csv of 2026-12-25 17:55 UTC); verdict PASS; lawmote from its extracted layout (capacitance) alone; the files it read are unchanged in the checkout.
+- `lawmote_ref`: signoff run signoff/lawmote_ref.toml (`build/signoff/lawmote_ref`, values.csv of 2026-12-25 17:56 UTC); verdict PASS; lawmote_ref from its extracted layout (capacitance) alone; the files it read are unchanged in the checkout.
+- `lawmote_buf`: signoff run signoff/lawmote_buf.toml (`build/signoff/lawmote_buf`, values.csv of 2026-12-25 17:53 UTC); verdict PASS; lawmote_buf from its extracted layout (capacitance) alone; the files it read are unchanged in the checkout.
+- `lawmote_bias`: signoff run signoff/lawmote_bias.toml (`build/signoff/lawmote_bias`, values.csv of 2026-12-25 17:53 UTC); verdict PASS; lawmote_bias from its extracted layout (capacitance) alone; the files it read are unchanged in the checkout.
+- `lawmote_en`: signoff run signoff/lawmote_en.toml (`build/signoff/lawmote_en`, values.csv of 2026-12-25 17:53 UTC); verdict PASS; lawmote_en from its extracted layout (capacitance) alone; the files it read are unchanged in the checkout.
+- The checkout's commit when this was generated: 5da5cf5 (a sign-off run records no commit; the inputs each run read are compared with the checkout above).
 - The model at tt: `build/model/tt.json` (`make model CORNER=tt`), 1.2 V, duty 0.001.
 
 ## Pins (top cell `lawmote`, `netlist/lawmote.sp`)
@@ -87,7 +87,7 @@ Every locked row of the specification (`signoff/lawmote.limits.toml` and the dra
 
 ## Supply current and charge per wake over temperature
 
-From the settle bench of signoff run signoff/lawmote.toml (`build/signoff/lawmote`, values.csv of 2026-12-25 17:07 UTC), extracted: EN through 1 kΩ with a 1 ns edge, VREF into 2 pF, IBIAS into 0.5 V, TRIM at code 4. The on current excludes the delivered IBIAS; the charge is drawn from VDD over the 3 µs after the first EN edge, the delivered IBIAS included; the off current is taken before that edge.
+From the settle bench of signoff run signoff/lawmote.toml (`build/signoff/lawmote`, values.csv of 2026-12-25 17:51 UTC), extracted: EN through 1 kΩ with a 1 ns edge, VREF into 2 pF, IBIAS into 0.5 V, TRIM at code 4. The on current excludes the delivered IBIAS; the charge is drawn from VDD over the 3 µs after the first EN edge, the delivered IBIAS included; the off current is taken before that edge.
 
 | corner | temp (°C) | supply current, on (µA) | charge per wake, 3 µs (pC) | supply current, off (nA) | EN to 1 %, from off (µs) | after a 0.5 µs drop-out (µs) | overshoot (%) | dead edges |
 |---|---|---|---|---|---|---|---|---|
@@ -126,7 +126,7 @@ The wake entries are printed as the model file names them (`wake`): the wake-to-
 
 ![vref](datasheet_vref_temp.png)
 
-VREF against temperature at each corner: solid, the drift bench's DC sweep in 1 °C steps (transistors, extracted, signoff run signoff/lawmote.toml (`build/signoff/lawmote`, values.csv of 2026-12-25 17:07 UTC)); dashed, the model's sweep; below, model minus transistors at the model bench's temperatures, with the row model_vref's limit of ±4 mV (source model; the model bench's transistors: whole circuit (lawmote_open, lawmote) on the sign-off's cells: lawmote_ref as $SIGNOFF_NETLIST gives it, DC sweep -20..85 C; the model: `lawmote/model.py`). Largest |model − transistors|: tt 0.59 mV, ss 1.10 mV, ff 1.79 mV.
+VREF against temperature at each corner: solid, the drift bench's DC sweep in 1 °C steps (transistors, extracted, signoff run signoff/lawmote.toml (`build/signoff/lawmote`, values.csv of 2026-12-25 17:51 UTC)); dashed, the model's sweep; below, model minus transistors at the model bench's temperatures, with the row model_vref's limit of ±4 mV (source model; the model bench's transistors: whole circuit (lawmote_open, lawmote) on the sign-off's cells: lawmote_ref as $SIGNOFF_NETLIST gives it, DC sweep -20..85 C; the model: `lawmote/model.py`). Largest |model − transistors|: tt 0.59 mV, ss 1.10 mV, ff 1.79 mV.
 
 | temp (°C) | tt model (mV) | tt transistors (mV) | tt VR model (mV) | tt IBIAS model (nA) | ss model (mV) | ss transistors (mV) | ss VR model (mV) | ss IBIAS model (nA) | ff model (mV) | ff transistors (mV) | ff VR model (mV) | ff IBIAS model (nA) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -143,13 +143,13 @@ VREF against temperature at each corner: solid, the drift bench's DC sweep in 1 
 
 ![enable](datasheet_enable.png)
 
-VREF and the supply current after EN rises from the off state at 27 °C at each corner (settle bench, signoff run signoff/lawmote.toml (`build/signoff/lawmote`, values.csv of 2026-12-25 17:07 UTC), extracted); the dotted line is the settle row's 3 µs. Settling times at every temperature are in the table above.
+VREF and the supply current after EN rises from the off state at 27 °C at each corner (settle bench, signoff run signoff/lawmote.toml (`build/signoff/lawmote`, values.csv of 2026-12-25 17:51 UTC), extracted); the dotted line is the settle row's 3 µs. Settling times at every temperature are in the table above.
 
 ## Mismatch
 
 ![mismatch](datasheet_mismatch.png)
 
-- tt: 50 fixed-seed samples of the mismatch bench from the 50 samples of signoff run signoff/lawmote.toml (`build/signoff/lawmote`, values.csv of 2026-12-25 17:07 UTC) (`make mismatch` has not been run here), lawmote_ref, lawmote_bias, lawmote_buf, lawmote_en, each from its extracted layout (capacitance); VREF mean 602.0 mV, σ 7.08 mV (sample standard deviation, n − 1), least 582.1 mV, greatest 619.4 mV; source extracted.
+- tt: 50 fixed-seed samples of the mismatch bench from the 50 samples of signoff run signoff/lawmote.toml (`build/signoff/lawmote`, values.csv of 2026-12-25 17:51 UTC) (`make mismatch` has not been run here), lawmote_ref, lawmote_bias, lawmote_buf, lawmote_en, each from its extracted layout (capacitance); VREF mean 602.0 mV, σ 7.08 mV (sample standard deviation, n − 1), least 582.1 mV, greatest 619.4 mV; source extracted.
 - ss: `make mismatch CORNER=ss` has not been run here; no samples.
 - ff: `make mismatch CORNER=ff` has not been run here; no samples.
 - The row vref_sigma is judged on the sign-off's own 50 samples at tt (table above); `docs/mismatch.md` has each `make mismatch` run in full.
@@ -158,13 +158,13 @@ VREF and the supply current after EN rises from the off state at 27 °C at each 
 
 ![pm](datasheet_phase_margin.png)
 
-Loop phase margin and unity-gain frequency of the buffer with 2 pF at each corner (stability bench, loop opened at VFB, signoff run signoff/lawmote.toml (`build/signoff/lawmote`, values.csv of 2026-12-25 17:07 UTC), extracted); the dotted line is the row phase_margin's limit.
+Loop phase margin and unity-gain frequency of the buffer with 2 pF at each corner (stability bench, loop opened at VFB, signoff run signoff/lawmote.toml (`build/signoff/lawmote`, values.csv of 2026-12-25 17:51 UTC), extracted); the dotted line is the row phase_margin's limit.
 
 ## IBIAS over the trim codes
 
 ![trim](datasheet_ibias_trim.png)
 
-IBIAS into 0.5 V at each trim code, each held 3 µs and read over its last 0.5 µs (trim bench, signoff run signoff/lawmote.toml (`build/signoff/lawmote`, values.csv of 2026-12-25 17:07 UTC), extracted); dashed, the nominal 50 nA·(4 + code)/8.
+IBIAS into 0.5 V at each trim code, each held 3 µs and read over its last 0.5 µs (trim bench, signoff run signoff/lawmote.toml (`build/signoff/lawmote`, values.csv of 2026-12-25 17:51 UTC), extracted); dashed, the nominal 50 nA·(4 + code)/8.
 
 | corner | code 0 | code 1 | code 2 | code 3 | code 4 | code 5 | code 6 | code 7 |
 |---|---|---|---|---|---|---|---|---|
@@ -180,11 +180,11 @@ The whole IP, the top cell `lawmote` assembled by `layout/lawmote.py` from the f
 
 | cell | area | DRC | LVS | LEF | run |
 |---|---|---|---|---|---|
-| lawmote | 5675 µm² | pass | pass | pass | signoff run signoff/lawmote_ip.toml (`build/signoff/lawmote_ip`, values.csv of 2026-12-25 17:11 UTC) |
-| lawmote_ref | 1875 µm² | pass | pass | n/a | signoff run signoff/lawmote_ref.toml (`build/signoff/lawmote_ref`, values.csv of 2026-12-25 17:11 UTC) |
-| lawmote_buf | 1004 µm² | pass | pass | n/a | signoff run signoff/lawmote_buf.toml (`build/signoff/lawmote_buf`, values.csv of 2026-12-25 17:09 UTC) |
-| lawmote_bias | 847 µm² | pass | pass | n/a | signoff run signoff/lawmote_bias.toml (`build/signoff/lawmote_bias`, values.csv of 2026-12-25 17:09 UTC) |
-| lawmote_en | 42 µm² | pass | pass | n/a | signoff run signoff/lawmote_en.toml (`build/signoff/lawmote_en`, values.csv of 2026-12-25 17:09 UTC) |
+| lawmote | 5675 µm² | pass | pass | pass | signoff run signoff/lawmote_ip.toml (`build/signoff/lawmote_ip`, values.csv of 2026-12-25 17:55 UTC) |
+| lawmote_ref | 1875 µm² | pass | pass | n/a | signoff run signoff/lawmote_ref.toml (`build/signoff/lawmote_ref`, values.csv of 2026-12-25 17:56 UTC) |
+| lawmote_buf | 1004 µm² | pass | pass | n/a | signoff run signoff/lawmote_buf.toml (`build/signoff/lawmote_buf`, values.csv of 2026-12-25 17:53 UTC) |
+| lawmote_bias | 847 µm² | pass | pass | n/a | signoff run signoff/lawmote_bias.toml (`build/signoff/lawmote_bias`, values.csv of 2026-12-25 17:53 UTC) |
+| lawmote_en | 42 µm² | pass | pass | n/a | signoff run signoff/lawmote_en.toml (`build/signoff/lawmote_en`, values.csv of 2026-12-25 17:53 UTC) |
 
 ## Open items
 
