@@ -3,6 +3,7 @@
 #   make bench CORNER=ss TEMP=-20 VDD=1.08 BENCH=settle
 #   make mismatch                  300 fixed seeds of the mismatch bench at tt, into docs/mismatch.md
 #   make mismatch CORNER=ss        100 fixed seeds of the settle bench at ss (or ff), into docs/mismatch.md
+#   make trim-samples CORNER=ss    the trim search over 100 fixed seeds at ss (or ff), into docs/trim.md
 #   make crossings                 the corner crossings, each bench once, into docs/crossings.md (not in CI)
 #   make test                      the measurement code's tests
 #   make check                     what CI runs: tests, signoff run on every configuration, pending list
@@ -42,7 +43,7 @@ WIRES   := build/wires/lawmote_wires.sp
 GDS     := $(LEAF_GDS) $(TOP_GDS) $(LEF)
 ATARG   := $(if $(TEMP),--at temp=$(TEMP)) $(if $(VDD),--at vdd=$(VDD))
 
-.PHONY: all bench mismatch crossings test check venv layout extract wires layout-png model datasheet clean
+.PHONY: all bench mismatch trim-samples crossings test check venv layout extract wires layout-png model datasheet clean
 
 all: check
 
@@ -60,6 +61,11 @@ bench: venv $(WIRES)
 # corner's section of docs/mismatch.md (SAMPLES empty: 300 at tt, 100 at ss and ff).
 mismatch: venv $(WIRES)
 	$(VENV)/bin/python tools/mismatch.py run $(CORNER) $(SAMPLES)
+
+# The VREF trim search over fixed-seed samples at CORNER (SAMPLES empty: 100), into docs/trim.md
+# (not in CI, which samples the search 20 times at tt).
+trim-samples: venv $(WIRES)
+	$(VENV)/bin/python tools/trim_samples.py run $(CORNER) $(SAMPLES)
 
 # The corner crossings of crossings/lawmote_crossings.toml (outside signoff/, so not in CI).
 crossings: venv $(WIRES)
@@ -79,15 +85,19 @@ check: test $(WIRES)
 
 # The drawn blocks: the GDS is never committed, so CI draws it before the sign-off. Each leaf
 # is a file target on its script and on the shared drawing helpers.
-KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
-$(LEAF_GDS): build/gds/%.gds: layout/%.py layout/lawmote_draw.py
+# The kit's PCell library writes a fixed file into the temp folder while it loads, so two KLayout
+# runs at once (make -j, or the sign-off building faults in parallel copies) break each other:
+# every run gets a temp folder of its own, removed afterwards.
+KLAYOUT_RUN = t=$$(mktemp -d) && TMPDIR=$$t KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
+KLAYOUT_END = ; s=$$?; rm -rf $$t; exit $$s
+$(LEAF_GDS): build/gds/%.gds: layout/%.py layout/lawmote_draw.py lawmote/vtrim.py
 	mkdir -p $(dir $@)
-	$(KLAYOUT) layout/$*.py
+	$(KLAYOUT_RUN) layout/$*.py $(KLAYOUT_END)
 
 # The whole IP: the four leaves' GDS placed and wired by layout/lawmote.py, with its LEF.
 $(TOP_GDS) $(LEF) &: layout/lawmote.py layout/lawmote_draw.py $(LEAF_GDS)
 	mkdir -p build/gds build/lef
-	$(KLAYOUT) layout/lawmote.py
+	$(KLAYOUT_RUN) layout/lawmote.py $(KLAYOUT_END)
 
 # Each inter-block net's top-level wiring alone (the assembled top's extraction less the four
 # leaves' own), which the models configuration's benches add to the hierarchy; made afresh
@@ -106,8 +116,8 @@ extract: $(GDS)
 	for leaf in $(LEAVES); do signoff extract signoff/$$leaf.toml $$leaf; done
 
 layout-png: $(GDS)
-	klayout -zz -r layout/layout_png.py -rd gds=build/gds/lawmote.gds -rd out=docs/lawmote_layout.png
-	klayout -zz -r layout/layout_png.py -rd gds=build/gds/lawmote_ref.gds -rd out=docs/lawmote_ref_layout.png
+	$(KLAYOUT_RUN) layout/layout_png.py -rd gds=build/gds/lawmote.gds -rd out=docs/lawmote_layout.png $(KLAYOUT_END)
+	$(KLAYOUT_RUN) layout/layout_png.py -rd gds=build/gds/lawmote_ref.gds -rd out=docs/lawmote_ref_layout.png $(KLAYOUT_END)
 
 model: venv $(WIRES)
 	$(VENV)/bin/python -m lawmote.model report --corner $(CORNER) $(if $(VDD),--vdd $(VDD)) --duty $(DUTY)
