@@ -11,10 +11,10 @@
 * (the largest |VREF - 0.600 V| over -20..85 C), vref27_v, search_err_mv (the pick's error in
 * the transient), and ibias_min_na over the sweep (the core runs at every temperature).
 .include ../netlist/lawmote_ref.sp
-.include ../netlist/lawmote_open.sp
-.include ../netlist/lawmote.sp
+.include lawmote_open.sp
+.include lawmote.sp
 * the wiring between the blocks, from the assembled top's extraction (make wires), on the
-* hierarchy's nets by name
+* hierarchy's nets by name (the trim pins have none yet)
 .include ../build/wires/lawmote_wires.sp
 .param t0 = 3u tc = 3u
 VDD vdd 0 {vdd}
@@ -41,7 +41,7 @@ RV2 c2s vtrim2 1k
 RV3 c3s vtrim3 1k
 RV4 c4s vtrim4 1k
 XDUT vdd 0 en trim0 trim1 trim2 vtrim0 vtrim1 vtrim2 vtrim3 vtrim4 vref ibias lawmote
-XW 0 xdut.xo.eni xdut.xo.enb xdut.xo.vgp xdut.xo.vr xdut.xo.vbn vref ibias en trim0 trim1 trim2 vtrim0 vtrim1 vtrim2 vtrim3 vtrim4 lawmote_wires
+XW 0 xdut.xo.eni xdut.xo.enb xdut.xo.vgp xdut.xo.vr xdut.xo.vbn vref ibias en trim0 trim1 trim2 lawmote_wires
 CL vref 0 2p
 VIB ibias 0 0.5
 .options method=gear reltol=1e-4

@@ -160,3 +160,28 @@ The three other leaves drawn (`layout/lawmote_buf.py`, `layout/lawmote_bias.py`,
 - **Enable buffer: Metal1 spacing.** ENB's Metal1 along inverter 2's PMOS gate bar came 0.155 µm from the PMOS contact's Metal1 (rule 0.18). Fix: the bar 0.1 µm further from the active (seen in the script's geometry before DRC).
 - **Enable buffer: poly on the active.** The first NMOS poly bar started on the active's edge, over the shared diffusion. Fix: the bar starts 0.1 µm above the active, short gate extensions join it.
 - **Enable buffer: its bench.** The off current is read from a transient after it settles (no fallback operating point can hide there); the blocks' gate loads on ENI and ENB sit on a supply of their own, so their leakage is not counted as the buffer's. Extracted, at ff: 0.550 nA (limit 20); the project row en_off_levels holds ENB − ENI at 99.997 % of VDD in that state, so a dead or stuck buffer, which would also draw little, fails.
+
+## VREF trim (under development)
+
+The trim (`trim/README.md`) is designed and searched on the schematic in a configuration outside `signoff/` (`trim/lawmote_trim.toml`, `make trim`); it has not landed. "Stack sweep" is a scratch deck of single input stacks, each diode-connected under its 32/4 µm upper device at 0.85 µA with its source at 0.2 V, at tt, ss and ff and −20, 27 and 85 °C; "trial" is commit 90fbdc4, where the trim was integrated whole (buffer and top redrawn, every bench on the new pins) and then taken back out.
+
+- **Binary bits as series sections failed.** Each bit a section of the VREF-side input stack, two parallel options of one length (two 0.13 µm segments against one 0.26 µm), chosen through their gates. Stack sweep at tt: the steps fell from 5.2 to 2.6 mV as the code rose, and the VR-side MSB jumped 76 mV. Cause: a series stack in moderate inversion weighs its segments' thresholds like a logarithm of their spread, not a length-weighted mean, and the section's two options differ by about 100 mV, far more than nUt. With the bits split between the two sides (each bit's sections half on each), the steps ran from 2.5 to 30 mV. Fix: one whole stack per level, chosen one-hot. A stack's segments all have one length, so at equal W/L its gate voltage is a smooth function of that length alone (W/L exact to 0.2 %: stacks of 27 and 28 segments of 0.20 µm differ by 0.6 mV). Code = 8c + k: eight fine stacks on the VR side, four coarse ones about eight steps apart on the VREF side. Each stack mixes two lengths 10 nm apart (`lawmote/vtrim.py`): their local thresholds differ by far less than nUt, so the mix interpolates linearly.
+- **Stacks chosen through their sources loaded VR.** First selection: every stack's gate on its input, and its source reaching the tail through three NMOS switches (three on each side, so that the drops cancel). `signoff sim … settle --schematic` at tt took 3.2 µs, and 4.2 µs at −20 °C, against 1.3–1.6 µs before. Cause: each unselected stack's floating source rose to x1, and its channel inverted as VR rose, adding about 1 pF to VR (145 nA charges it). Fix: selection through the gates. NMOS pass trees take VR or VFB to the chosen stack's gate, every other gate is held at VSS, and every source is on the tail: 1.84 µs at tt (schematic). The pass devices were thought too weak at mid-rail (0.49 V of gate drive at ss, −20 °C), but the chosen gate follows VR within 1 mV there (extracted, settle run at ss, −20 °C). They carry no DC current.
+- **The mid code starved the tail.** With code 16 untrimmed, the VR side used the fine stack of highest threshold. The tail node sat at 0.10 V when settled at tt, −20 °C, and settling took 2.45 µs (schematic). Fix: mid code 15 (VTRIM3..0 high, VTRIM4 low), whose VR-side stack has the lowest threshold: 1.94 µs at tt, −20 °C (schematic). VREF is 0.5975 V at tt, 27 °C.
+- **Steps at the coarse boundaries vary with the corner.** Between short segments (0.14–0.26 µm) the threshold difference hardly moves with corner. Between longer ones (0.28–0.45 µm, the fine set) it spreads 12 % wider at ss and 11 % narrower at ff. So each coarse jump less seven fine steps varies: the stack sweep predicted steps of 2.9–9.9 mV over the nine corner and temperature points, with the coarse stacks placed to centre each boundary. `make trim` (the `vtrim` bench on the schematics, 27 °C):
+
+  | corner | step min–max | below the mid code (code 0) | above it (code 31) | VREF at code 15 |
+  |---|---|---|---|---|
+  | tt | 6.14–7.12 mV | −98.5 mV | +106.4 mV | 0.5975 V |
+  | ss | 3.88–9.31 mV | −102.6 mV | +100.9 mV | 0.6569 V |
+  | ff | 5.80–8.86 mV | −92.6 mV | +103.9 mV | 0.5377 V |
+
+  Steps are in order, at most 10 mV, and reach 85 mV each way at every corner. Two attempts to lower the stacks' gate voltage made the corners' spread worse: W/L = 2 (5.4 µm over 2.7 µm) and W/L = 1 (2.7/2.7 µm), each placed the same way, gave boundary steps from −2 to 14 mV in stack sweeps. Both stay at W/L = 0.5.
+- **Open: DC operating points at ss, −20 °C.** In the trial, with every block extracted, the drift, line and stability benches and the model's sweep all ran at ss. In each, dynamic gmin, true gmin and source stepping failed, and ngspice fell back to a transient operating point, which the log check rejects (R24). Tried on the stability deck, all with the fallback: gminfactor 1.5, 2, 2.5, 3.5, 4, 5, 6 and 8; gminsteps=50; srcsteps 100 and 1000; itl1/itl2 of 5000; pivrel; rshunt of 1e10 to 1e13 (1e10 converged, but to VREF = 0.18 V); guesses on the 91 named nets at their settled values. Two removals from the extracted deck did not help either: the unselected stacks, and the pass trees (the chosen gates tied straight to the inputs). The untrimmed design also falls back at ss on its schematics but converges extracted (`signoff sim … stability --corner ss`, both runs today), so the fold the R24 note describes lies near. What works: a guess on every node at its value from a settled transient (417 nodes). Plain Newton then converges in 2 s with no stepping, and the phase margin is 76.5°. Fix to make: every DC and AC bench takes its operating point in two passes, a settled transient that writes a guess for every node, then the analysis.
+- **Open: settling at ss, −20 °C.** In the trial, ip_settle on the whole extracted IP was 2.33 µs at ss, −20 °C (1.575 µs before), 1.49–2.33 µs over the nine points. The issue's budget is 0.3 µs more. Cause: the stacks' short segments put the VR side's gate voltage about 95 mV above the old 2/4 µm device (stack sweep at ss, −20 °C: 685 mV against about 590 mV). The tail node then sits at 0.14 V when settled (0.24 V before), and in triode while VR rises. Tried: tail 18 units instead of 15 gives 2.33 µs on the schematic (2.55 µs with 15), not enough. Left to try: the fine set on longer segments (that worsens the corner spread above), or a tail device that needs less headroom.
+- **Open: pass-tree leakage at ff, 85 °C.** On the buffer alone (trial, design run), VR lost 14.7 nA and VFB 10.3 nA into the trees: each off 0.5/0.5 µm pass device leaks about 4.7 nA at 0.5 V, not the 0.1 nA first assumed. That is about 5 mV on VR. Fix to make: short (0.13 µm) pass devices, which leak least in this kit, once their drive at ss, −20 °C is checked, or stacked off devices.
+- **Trial figures (not the product's).**
+  - Layout: buffer 36.4 × 48.78 µm (1776 µm²) and whole IP 110.25 × 76.68 µm (8454 µm², over the 6,000 µm² target). `signoff run` of lawmote_buf, lawmote_ip, lawmote_bias, lawmote_en and lawmote_ref gave SIGNOFF PASS, so DRC, LVS, the lef check and each block's row hold. buf_phase_margin was 76.9° at ss.
+  - Drift at the mid code, tt (schematic): 58.4 ppm/°C, against 41.0 before.
+  - The model at every code (schematic) met model_vref at tt, ss and ff: 0.98, 1.32 and 0.71 mV. It picked codes 15, 7 and 24 and predicted trimmed errors of 2.22, 3.00 and 1.70 mV at 27 °C and 5.04, 3.51 and 7.29 mV over temperature. At tt it gave a trimmed threshold error over wake cycles of 7.6 mV, against 22.0 mV untrimmed.
+- **KLayout temp folders (review R30).** Every KLayout run in the Makefile now gets its own TMPDIR, made and removed by the recipe. The kit's PCell library writes a fixed file into the temp folder while it loads, so parallel runs raced.

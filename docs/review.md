@@ -1,6 +1,6 @@
 # Lawmote review table
 
-One line for each finding of the design reviews (R1–R12 of the plan, R13–R18 of the first circuit, R19–R23 of the plan for the drawn block and the model, R24–R29 of the review of the model and the drawn reference and of the plan for the whole IP and the trim; R26–R28 belong to the VREF trim, which is not built yet, and have no test or run yet), with the test or run that shows it and its result. "Sign-off run of the model" is `signoff run signoff/lawmote.toml` on 2026-12-25 with the model bench and the X-mirror fault in it (SIGNOFF PASS; its figures are in the README's table and `docs/datasheet.md`). "Sign-off run" is `signoff run signoff/lawmote.toml` on 2026-12-25 (last in `.ci/run` on a fresh clone of e1a3af5) with lawmote_ref simulated from its extracted layout and the bias bank, buffer and enable buffer from their schematics (the README's table); "drawn-block run" is `signoff run signoff/lawmote_ref.toml` on the same day. Rows R1–R12 first gave their results on the schematic; where the extracted figures differ they are given.
+One line for each finding of the design reviews (R1–R12 of the plan, R13–R18 of the first circuit, R19–R23 of the plan for the drawn block and the model, R24–R29 of the review of the model and the drawn reference and of the plan for the whole IP and the trim; R26–R28 belong to the VREF trim, which is under development outside the sign-off (`trim/README.md`); R30–R36 of the review of the whole IP drawn and of the plan for the chip-flow views and the fast wake), with the test or run that shows it and its result. "Sign-off run of the model" is `signoff run signoff/lawmote.toml` on 2026-12-25 with the model bench and the X-mirror fault in it (SIGNOFF PASS; its figures are in the README's table and `docs/datasheet.md`). "Sign-off run" is `signoff run signoff/lawmote.toml` on 2026-12-25 (last in `.ci/run` on a fresh clone of e1a3af5) with lawmote_ref simulated from its extracted layout and the bias bank, buffer and enable buffer from their schematics (the README's table); "drawn-block run" is `signoff run signoff/lawmote_ref.toml` on the same day. Rows R1–R12 first gave their results on the schematic; where the extracted figures differ they are given.
 
 | id | finding | test or run that shows it | result |
 |---|---|---|---|
@@ -30,6 +30,13 @@ One line for each finding of the design reviews (R1–R12 of the plan, R13–R18
 | R24 | operating points from ngspice's transient fallback | `lawmote.measure log` (the post script of drift, line, stability, ref_drift, buf_stability and the noise bench) now also fails a run whose log shows "Transient op started" (`tests/test_measure.py::test_transient_fallback_in_a_log_fails` on `tests/cases/transient_fallback_log.txt`, trimmed from the buffer bench's log at ss, and `::test_stepping_that_converges_is_no_fallback`); the drift and line decks set Newton's budget (`.option itl1=1000 itl2=1000`), the stability deck `itl1=1000 itl2=1000 gminfactor=3` (finer gmin steps; `srcsteps=200`, tried first, met tt, ss and ff but found no operating point at all at the crossings ff_cold and fs), the buffer's own bench its guesses on every surviving net and `reltol=1e-3` for its operating point, the model's sweep the drift deck's budget | no transient operating point at tt, ss or ff in drift, line, stability, ref_drift, buf_stability and the model's sweep (`signoff sim`, 2026-12-25; each log read), nor for drift, line and stability at the seven crossing corners of `crossings/lawmote_crossings.toml` (`signoff sim` of each, design runs; `make crossings` was not rerun); the sign-off's note is gone from every configuration (`.ci/run`); the figures are unchanged: drift 40.97 / 55.89 / 109.28 ppm/°C (40.99 / 55.89 / 109.28 before at tt / ss / ff), line 9.79 / 8.68 / 10.39 mV/V, pm 85.97 / 86.59 / 85.40° with the new wire loads. Plain Newton from the guesses alone still fails: gmin or source stepping completes it. The model's command bench does not yet fail on a fallback (not checked by its own code) |
 | R25 | inter-block wire loads counted twice, or stale | `tools/wires.py` (`make wires`; `tests/test_wires.py`: known answers, the buffer's joined VFB/VREF, a negative rest taken as 0, missing or garbled netlists fail) writes `build/wires/lawmote_wires.sp`, each inter-block net's capacitance in the assembled top's extraction less the four leaves' own; `make check`, `bench`, `mismatch`, `crossings`, `model` and `datasheet` depend on it, and it on every GDS; only the models configuration's decks (settle, drift, line, mismatch, stability, startup, trim, noise, the model's circuit deck) attach it; `bench/ip_settle.sp` adds none | VGP: top 59.8 fF, leaves 47.9 fF (lawmote_ref's inner VGP wiring among them), wiring 11.9 fF; VR 15.6, ENI 17.3, ENB 18.6, VBN 20.3, VREF 2.4 fF (`make wires`, 2026-12-25). The models run beside the whole IP extracted as one: settle 1.82 against 1.84 µs at tt, −20 °C and 1.85 against 1.86 µs at ff, −20 °C; overshoot 4.41 against 4.40 % at ff, −20 °C (`signoff run signoff/lawmote.toml` and `signoff/lawmote_ip.toml`, 2026-12-25) |
 | R29 | make targets named only lawmote_ref.gds | every leaf GDS is a file target on its script and `layout/lawmote_draw.py`; the top's GDS and LEF on `layout/lawmote.py`, the helpers and the four leaves' GDS; the wire loads on every GDS; every simulating target on the wire loads; `make check` prints each configuration's time | `make bench` on a fresh clone (2026-12-25): the venv, the four leaves, the top, its LEF, the extractions and the wire loads built, then the settle bench at tt: 1 min 46 s, every row met |
-| R26 | the trim cannot land before it is drawn | open: the VREF trim is not built (listed in `signoff/pending`); its schematic, layout and pins are to land together | no test or run yet |
-| R27 | a ratio trim of matched MOS devices breaks the drift | open: the VREF trim is not built (listed in `signoff/pending`) | no test or run yet |
-| R28 | trim range against step | open: the VREF trim is not built (listed in `signoff/pending`) | no test or run yet |
+| R26 | the trim cannot land before it is drawn | the trim was integrated whole once (commit 90fbdc4: the buffer and the top redrawn with the VTRIM pins, every bench moved to them); there `signoff run` gave SIGNOFF PASS for lawmote_buf, lawmote_ip, lawmote_bias, lawmote_en and lawmote_ref (DRC, LVS, lef and each block's row), but the whole circuit's DC benches at ss fell back to a transient operating point, so it was taken back out whole: the product, its pins and `signoff/` are the untrimmed design, and the trim's schematic, benches and configuration live in `trim/` outside CI | open: the trim has not landed (`signoff/pending`, vref_trim); CI green without it (`.ci/run` on a fresh clone) |
+| R27 | a ratio trim of matched MOS devices breaks the drift | every trim stack has W/L = 0.50 within 0.8 % and differs only in segment length (`tests/test_vtrim.py::test_every_stack_has_the_same_ratio`); no DC load on the OTA's output (the pass trees drive gates only); stack sweeps over −20..85 °C (docs/design-notes.md, "VREF trim") | drift at the mid code 58.4 ppm/°C at tt on the schematic (41.0 before; `signoff sim` drift in the trial); each code's temperature coefficient and the drift at the codes the search picks are not run yet; the model's trimmed errors over temperature (trial, schematic): 5.04 / 3.51 / 7.29 mV at tt / ss / ff |
+| R28 | trim range against step | bench `trim/vtrim.sp` (every code at 27 °C) with the rows vtrim_order, vtrim_step, vtrim_reach_down and vtrim_reach_up in `trim/lawmote_trim.toml` (`make trim`) | on the schematics at 27 °C: steps 6.14–7.12 mV (tt), 3.88–9.31 mV (ss), 5.80–8.86 mV (ff), all in order and at most 10 mV; reach −98.5/+106.4, −102.6/+100.9, −92.6/+103.9 mV: met there; not yet on the extracted IP in the sign-off |
+| R30 | CI fails at random when two KLayout runs load the kit's PCells at once | every KLayout recipe in the Makefile runs with a temp folder of its own, made and removed by the recipe (`KLAYOUT_RUN`, `KLAYOUT_END`) | `make -j4 layout` on a fresh clone: see the closing record of this change; three fresh-clone CI runs in a row not run yet |
+| R31 | no chip flow can power Lawmote (supplies on Metal2 stubs under an obstruction of every layer) | open: Metal4 supply straps and a LEF as the kit's macros are not built | no test or run yet |
+| R32 | the start-up's arming MIM reaches Metal5 and TopMetal1 | open: not built | no test or run yet |
+| R33 | the stock flow buffers the analog outputs | open: the chip-flow views and bench are not built | no test or run yet |
+| R34 | no row catches a fast-wake boost that never ends | open: the fast wake is not built | no test or run yet |
+| R35 | the charge aim binds where the settling aim does not | open: the fast wake is not built | no test or run yet |
+| R36 | the model's wake figures would show the fast mode as worse | open: the fast wake is not built | no test or run yet |
