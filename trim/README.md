@@ -29,6 +29,14 @@ picks one of eight fine stacks on the VR side (about 6.5 mV apart), VTRIM4..3 = 
 coarse stacks on the VREF side (about 52 mV apart). The mid code 15 (VTRIM3..0 high, VTRIM4 low)
 is the untrimmed VREF. Each step and attempt is in `docs/design-notes.md`, "VREF trim".
 
+## Figures so far (schematics, 27 C, `make trim`)
+
+| corner | steps | reach below / above code 15 | search: code, err27, errt |
+|---|---|---|---|
+| tt | 6.14-7.12 mV | -98.5 / +106.4 mV | 15, 2.58 mV, 5.99 mV |
+| ss | 3.88-9.31 mV | -102.6 / +100.9 mV | 7, 2.41 mV at the pick; the sweep's operating point at -20 C came from ngspice's fallback (rejected) |
+| ff | 5.80-8.86 mV | -92.6 / +103.9 mV | 24, 2.04 mV, 7.65 mV |
+
 ## Open problems (why it has not landed)
 
 1. **DC operating points at ss, -20 C.** With the trimmed buffer the drift, line and stability
