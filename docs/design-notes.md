@@ -177,8 +177,8 @@ The trim (`trim/README.md`) is designed and searched on the schematic in a confi
   | ff | 5.80–8.86 mV | −92.6 mV | +103.9 mV | 0.5377 V |
 
   Steps are in order, at most 10 mV, and reach 85 mV each way at every corner.
-- **The search (`trim_search`, `make trim`, schematics, one run a corner, no mismatch).** At tt it picked code 15: err27 2.58 mV, errt 5.99 mV. At ff it picked code 24: err27 2.04 mV, errt 7.65 mV. Both meet the project's 6 and 12 mV. At ss the transient picked code 7, 2.41 mV from 0.600 V. The temperature sweep at that code then took its operating point at −20 °C from ngspice's transient fallback, so the log check rejected the run. This is the ss problem below, and it occurs on the schematics too. The search over fixed-seed samples has not been run. Two attempts to lower the stacks' gate voltage made the corners' spread worse: W/L = 2 (5.4 µm over 2.7 µm) and W/L = 1 (2.7/2.7 µm), each placed the same way, gave boundary steps from −2 to 14 mV in stack sweeps. Both stay at W/L = 0.5.
-- **Open: DC operating points at ss, −20 °C.** In the trial, with every block extracted, the drift, line and stability benches and the model's sweep all ran at ss. In each, dynamic gmin, true gmin and source stepping failed, and ngspice fell back to a transient operating point, which the log check rejects (R24). Tried on the stability deck, all with the fallback: gminfactor 1.5, 2, 2.5, 3.5, 4, 5, 6 and 8; gminsteps=50; srcsteps 100 and 1000; itl1/itl2 of 5000; pivrel; rshunt of 1e10 to 1e13 (1e10 converged, but to VREF = 0.18 V); guesses on the 91 named nets at their settled values. Two removals from the extracted deck did not help either: the unselected stacks, and the pass trees (the chosen gates tied straight to the inputs). The untrimmed design also falls back at ss on its schematics but converges extracted (`signoff sim … stability --corner ss`, both runs today), so the fold the R24 note describes lies near. What works: a guess on every node at its value from a settled transient (417 nodes). Plain Newton then converges in 2 s with no stepping, and the phase margin is 76.5°. Fix to make: every DC and AC bench takes its operating point in two passes, a settled transient that writes a guess for every node, then the analysis.
+- **The search (`trim_search`, `make trim`, schematics, one run a corner, no mismatch).** At tt it picked code 15: err27 2.58 mV, errt 5.99 mV. At ff it picked code 24: err27 2.04 mV, errt 7.65 mV. Both meet the project's 6 and 12 mV. At ss the transient picked code 7, 2.41 mV from 0.600 V. The temperature sweep at that code then took its operating point at −20 °C from ngspice's transient fallback, so the log check rejected the run. This is the ss problem below, and it occurs on the schematics too. Over 20 fixed-seed samples at tt (`signoff sim trim/lawmote_trim.toml trim_search --corner tt --schematic --at temp=27 --samples 20`, every run converged by Newton), the search picked codes 14 to 16. err27 was at worst 4.94 mV (mean 2.08) and errt at worst 8.23 mV (mean 4.34). The trimmed VREF at 27 °C had a sigma of 2.33 mV. Every sample met the 6 and 12 mV rows. The worst err27 is close to a whole half step. Cause: the mid code 15 sits on a coarse boundary (15 to 16 changes both stacks), where four stacks' mismatch adds to the step. A mid code inside a fine group would avoid that. The samples at ss and ff have not been run. Two attempts to lower the stacks' gate voltage made the corners' spread worse: W/L = 2 (5.4 µm over 2.7 µm) and W/L = 1 (2.7/2.7 µm), each placed the same way, gave boundary steps from −2 to 14 mV in stack sweeps. Both stay at W/L = 0.5.
+- **Open: DC operating points at ss, −20 °C.** In the trial, with every block extracted, the drift, line and stability benches and the model's sweep all ran at ss. In each, dynamic gmin, true gmin and source stepping failed, and ngspice fell back to a transient operating point, which the log check rejects (R24). Tried on the stability deck, all with the fallback: gminfactor 1.5, 2, 2.5, 3.5, 4, 5, 6 and 8; gminsteps=50; srcsteps 100 and 1000; itl1/itl2 of 5000; pivrel; rshunt of 1e10 to 1e13 (1e10 converged, but to VREF = 0.18 V); guesses on the 91 named nets at their settled values. Two removals from the extracted deck did not help either: the unselected stacks, and the pass trees (the chosen gates tied straight to the inputs). The untrimmed design also falls back at ss on its schematics but converges extracted (`signoff sim … stability --corner ss`, both runs today), so the fold the R24 note describes lies near. What works: a guess on every node at its value from a settled transient (417 nodes). Plain Newton then converges in 2 s with no stepping, and the phase margin is 76.5°. Fix to make: every DC and AC bench takes its operating point in two passes, a settled transient that writes a guess for every node, then the analysis. Continuation does not help either: a DC sweep of temperature from 85 °C downward (stability deck at ss, trial, extracted) converges at 85 °C by gmin stepping, then loses its branch between −10 and −15 °C, where every kind of stepping fails. Yet the settled transient at −20 °C is an operating point that Newton accepts. So the DC solution curve folds near −15 °C at ss, a point to understand before the benches are changed.
 - **Open: settling at ss, −20 °C.** In the trial, ip_settle on the whole extracted IP was 2.33 µs at ss, −20 °C (1.575 µs before), 1.49–2.33 µs over the nine points. The issue's budget is 0.3 µs more. Cause: the stacks' short segments put the VR side's gate voltage about 95 mV above the old 2/4 µm device (stack sweep at ss, −20 °C: 685 mV against about 590 mV). The tail node then sits at 0.14 V when settled (0.24 V before), and in triode while VR rises. Tried: tail 18 units instead of 15 gives 2.33 µs on the schematic (2.55 µs with 15), not enough. Left to try: the fine set on longer segments (that worsens the corner spread above), or a tail device that needs less headroom.
 - **Open: pass-tree leakage at ff, 85 °C.** On the buffer alone (trial, design run), VR lost 14.7 nA and VFB 10.3 nA into the trees: each off 0.5/0.5 µm pass device leaks about 4.7 nA at 0.5 V, not the 0.1 nA first assumed. That is about 5 mV on VR. Fix to make: short (0.13 µm) pass devices, which leak least in this kit, once their drive at ss, −20 °C is checked, or stacked off devices.
 - **Trial figures (not the product's).**

@@ -32,7 +32,7 @@ One line for each finding of the design reviews (R1–R12 of the plan, R13–R18
 | R29 | make targets named only lawmote_ref.gds | every leaf GDS is a file target on its script and `layout/lawmote_draw.py`; the top's GDS and LEF on `layout/lawmote.py`, the helpers and the four leaves' GDS; the wire loads on every GDS; every simulating target on the wire loads; `make check` prints each configuration's time | `make bench` on a fresh clone (2026-12-25): the venv, the four leaves, the top, its LEF, the extractions and the wire loads built, then the settle bench at tt: 1 min 46 s, every row met |
 | R26 | the trim cannot land before it is drawn | the trim was integrated whole once (commit 90fbdc4: the buffer and the top redrawn with the VTRIM pins, every bench moved to them); there `signoff run` gave SIGNOFF PASS for lawmote_buf, lawmote_ip, lawmote_bias, lawmote_en and lawmote_ref (DRC, LVS, lef and each block's row), but the whole circuit's DC benches at ss fell back to a transient operating point, so it was taken back out whole: the product, its pins and `signoff/` are the untrimmed design, and the trim's schematic, benches and configuration live in `trim/` outside CI | open: the trim has not landed (`signoff/pending`, vref_trim); CI green without it (`.ci/run` on a fresh clone) |
 | R27 | a ratio trim of matched MOS devices breaks the drift | every trim stack has W/L = 0.50 within 0.8 % and differs only in segment length (`tests/test_vtrim.py::test_every_stack_has_the_same_ratio`); no DC load on the OTA's output (the pass trees drive gates only); stack sweeps over −20..85 °C (docs/design-notes.md, "VREF trim") | drift at the mid code 58.4 ppm/°C at tt on the schematic (41.0 before; `signoff sim` drift in the trial); each code's temperature coefficient and the drift at the codes the search picks are not run yet; the model's trimmed errors over temperature (trial, schematic): 5.04 / 3.51 / 7.29 mV at tt / ss / ff |
-| R28 | trim range against step | bench `trim/vtrim.sp` (every code at 27 °C) with the rows vtrim_order, vtrim_step, vtrim_reach_down and vtrim_reach_up in `trim/lawmote_trim.toml` (`make trim`) | on the schematics at 27 °C: steps 6.14–7.12 mV (tt), 3.88–9.31 mV (ss), 5.80–8.86 mV (ff), all in order and at most 10 mV; reach −98.5/+106.4, −102.6/+100.9, −92.6/+103.9 mV: met there; not yet on the extracted IP in the sign-off |
+| R28 | trim range against step | bench `trim/vtrim.sp` (every code at 27 °C) with the rows vtrim_order, vtrim_step, vtrim_reach_down and vtrim_reach_up in `trim/lawmote_trim.toml` (`make trim`) | on the schematics at 27 °C: steps 6.14–7.12 mV (tt), 3.88–9.31 mV (ss), 5.80–8.86 mV (ff), all in order and at most 10 mV; reach −98.5/+106.4, −102.6/+100.9, −92.6/+103.9 mV: met there; the search (`trim/trim_search.sp`) over 20 fixed-seed samples at tt: err27 ≤ 4.94 mV, errt ≤ 8.23 mV (rows 6 and 12 mV); at ss its temperature sweep's operating point came from the fallback (rejected); not yet on the extracted IP in the sign-off |
 | R30 | CI fails at random when two KLayout runs load the kit's PCells at once | every KLayout recipe in the Makefile runs with a temp folder of its own, made and removed by the recipe (`KLAYOUT_RUN`, `KLAYOUT_END`) | `make -j4 layout` on a fresh clone: see the closing record of this change; three fresh-clone CI runs in a row not run yet |
 | R31 | no chip flow can power Lawmote (supplies on Metal2 stubs under an obstruction of every layer) | open: Metal4 supply straps and a LEF as the kit's macros are not built | no test or run yet |
 | R32 | the start-up's arming MIM reaches Metal5 and TopMetal1 | open: not built | no test or run yet |

@@ -37,6 +37,9 @@ is the untrimmed VREF. Each step and attempt is in `docs/design-notes.md`, "VREF
 | ss | 3.88-9.31 mV | -102.6 / +100.9 mV | 7, 2.41 mV at the pick; the sweep's operating point at -20 C came from ngspice's fallback (rejected) |
 | ff | 5.80-8.86 mV | -92.6 / +103.9 mV | 24, 2.04 mV, 7.65 mV |
 
+Over 20 fixed-seed samples at tt the search picked codes 14-16: err27 at worst 4.94 mV, errt at worst
+8.23 mV (sigma of the trimmed VREF at 27 C: 2.33 mV), every sample within the 6 and 12 mV rows.
+
 ## Open problems (why it has not landed)
 
 1. **DC operating points at ss, -20 C.** With the trimmed buffer the drift, line and stability
