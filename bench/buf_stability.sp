@@ -20,7 +20,14 @@ XMF  vbn vgp vddr vddr sg13_lv_pmos w=0.75u l=3u ng=1 m=4
 XMBN vbn vbn 0 0 sg13_lv_nmos w=1u l=4u ng=1 m=1
 * the bias bank's MB gates on VR (drain, source and bulk at VSS)
 XLMB 0 vr 0 0 sg13_lv_nmos w=0.35u l=4u ng=1 m=16
-XDUT vdd 0 eni enb vbn vr vfb vref lawmote_buf
+* VREF trim at the mid code 15 (VTRIM3..VTRIM0 high, VTRIM4 low): the untrimmed VREF, at
+* which every row is taken
+RV4 vtrim4 0 1k
+RV3 vdd vtrim3 1k
+RV2 vdd vtrim2 1k
+RV1 vdd vtrim1 1k
+RV0 vdd vtrim0 1k
+XDUT vdd 0 eni enb vbn vr vfb vref vtrim0 vtrim1 vtrim2 vtrim3 vtrim4 lawmote_buf
 VLOOP vfb vref DC 0 AC 1
 CL vref 0 2p
 * a start for the operating point on the running branch (a guess only, not a constraint), on

@@ -13,8 +13,15 @@ REN vdd en 1k
 RT2 vdd trim2 1k
 RT1 trim1 0 1k
 RT0 trim0 0 1k
-XDUT vdd 0 en trim0 trim1 trim2 vref ibias lawmote
-XW 0 xdut.xo.eni xdut.xo.enb xdut.xo.vgp xdut.xo.vr xdut.xo.vbn vref ibias en trim0 trim1 trim2 lawmote_wires
+* VREF trim at the mid code 15 (VTRIM3..VTRIM0 high, VTRIM4 low): the untrimmed VREF, at
+* which every row is taken
+RV4 vtrim4 0 1k
+RV3 vdd vtrim3 1k
+RV2 vdd vtrim2 1k
+RV1 vdd vtrim1 1k
+RV0 vdd vtrim0 1k
+XDUT vdd 0 en trim0 trim1 trim2 vtrim0 vtrim1 vtrim2 vtrim3 vtrim4 vref ibias lawmote
+XW 0 xdut.xo.eni xdut.xo.enb xdut.xo.vgp xdut.xo.vr xdut.xo.vbn vref ibias en trim0 trim1 trim2 vtrim0 vtrim1 vtrim2 vtrim3 vtrim4 lawmote_wires
 CL vref 0 2p
 VIB ibias 0 0.5
 * a start for the operating point on the running branch (a guess only, not a constraint), on

@@ -19,8 +19,16 @@ VT2 t2s 0 {vdd}
 RT2 t2s trim2 1k
 RT1 trim1 0 1k
 RT0 trim0 0 1k
-XDUT vdd 0 en trim0 trim1 trim2 vref ibias lawmote
-XW 0 xdut.xo.eni xdut.xo.enb xdut.xo.vgp xdut.xo.vr xdut.xo.vbn vref ibias en trim0 trim1 trim2 lawmote_wires
+* VREF trim at the mid code 15 (VTRIM3..VTRIM0 high, VTRIM4 low): the untrimmed VREF, at
+* which every row is taken
+VV3 v3s 0 {vdd}
+RV4 vtrim4 0 1k
+RV3 v3s vtrim3 1k
+RV2 v3s vtrim2 1k
+RV1 v3s vtrim1 1k
+RV0 v3s vtrim0 1k
+XDUT vdd 0 en trim0 trim1 trim2 vtrim0 vtrim1 vtrim2 vtrim3 vtrim4 vref ibias lawmote
+XW 0 xdut.xo.eni xdut.xo.enb xdut.xo.vgp xdut.xo.vr xdut.xo.vbn vref ibias en trim0 trim1 trim2 vtrim0 vtrim1 vtrim2 vtrim3 vtrim4 lawmote_wires
 CL vref 0 2p
 VIB ibias 0 0.5
 .options method=gear reltol=1e-4

@@ -13,8 +13,15 @@ REN vdd en 1k
 RT2 vdd trim2 1k
 RT1 trim1 0 1k
 RT0 trim0 0 1k
-XDUT vdd 0 en trim0 trim1 trim2 vfb vref ibias lawmote_open
-XW 0 xdut.eni xdut.enb xdut.vgp xdut.vr xdut.vbn vref ibias en trim0 trim1 trim2 lawmote_wires
+* VREF trim at the mid code 15 (VTRIM3..VTRIM0 high, VTRIM4 low): the untrimmed VREF, at
+* which every row is taken
+RV4 vtrim4 0 1k
+RV3 vdd vtrim3 1k
+RV2 vdd vtrim2 1k
+RV1 vdd vtrim1 1k
+RV0 vdd vtrim0 1k
+XDUT vdd 0 en trim0 trim1 trim2 vtrim0 vtrim1 vtrim2 vtrim3 vtrim4 vfb vref ibias lawmote_open
+XW 0 xdut.eni xdut.enb xdut.vgp xdut.vr xdut.vbn vref ibias en trim0 trim1 trim2 vtrim0 vtrim1 vtrim2 vtrim3 vtrim4 lawmote_wires
 VLOOP vfb vref DC 0 AC 1
 CL vref 0 2p
 VIB ibias 0 0.5

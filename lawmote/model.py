@@ -16,11 +16,18 @@ reference circuit with thermal compensation for digital pixel sensors for X-ray 
   pair and the strong-inversion limit of M6/M7 it is the thesis's eq. 2.17,
   Q = [ln P/(2(M+1)) (sqrt(M/N) + sqrt(M/N + M + 1))]^2 (q_thesis).
 - Vref branch. Mirror X feeds X*I0 into M9, Y units of the stacked unit, diode-connected:
-  IC9 = Q*X/Y and VR = VT0 + n*Ut*(2 q9 + ln q9).
-- Buffer. A unity-gain OTA whose two inputs differ only in the lower device of each
-  self-cascoded input (one 2/4 um on VR, six 2/0.67 um in series on VREF), at the tail current
-  15 * (4/8) * I0: VREF is the gate voltage at which the VREF side carries half the tail with
-  the common source that the VR side sets, VREF = VR + dVT.
+  IC9 = Q*X/Y and VR = VT0 + n*Ut*(2 q9 + ln q9); M9 carries that less the leakage of the
+  buffer's trim selection tree on VR (0.2 nA at tt, 27 C; 3 nA at tt and 15 nA at ff, 85 C).
+- Buffer. A unity-gain OTA whose two inputs differ only in the lower half of each
+  self-cascoded input, a series stack of segments of one width picked by the VREF trim code
+  (lawmote.vtrim): FINE[code & 7] on VR, COARSE[code >> 3] on VREF. At the tail current
+  15 * (4/8) * I0, VREF is the gate voltage at which the VREF side carries its share of the
+  tail (set by the PMOS mirror at VREF's drain voltage and the coarse tree's leakage off VREF)
+  with the common source that the VR side sets: VREF(code) = VR + VT(COARSE[c]) - VT(FINE[k])
+  at equal currents.
+- Trim. The model gives VREF at every code, picks the code nearest 0.600 V at 27 C, and
+  reports what is left over temperature (trim_errors) and, for the mismatch, what a 27 C
+  trim cannot take out: the spread of VREF's change from 27 C (change_sigma).
 - Bias. IBIAS = I(MB at VGS = VR) * (4 + code)/16 (MB into the 16-unit diode MD; 4 base
   units plus the trim units).
 
@@ -33,8 +40,11 @@ mirror output carries its ratio at its own drain voltage (Mirror).
 
 The ratios and device sizes are the model's own table (TABLE, DEVICES), taken from the
 architecture, never read back from a netlist: a drawing slip shows as disagreement with the
-transistors. VT0, IS and n of each device come from specific-current extraction sweeps that
-the model's bench simulates at the same corner and temperatures as the transistors, through
+transistors. The trim stacks' segments are the one table lawmote/vtrim.py shares with the
+netlist and the layout; a threshold difference has no ratio to check, so the stacks' parameters
+come from sweeps of each stack as the circuit uses it (TRIM_DEVICES, a deck of their own). VT0,
+IS and n of each device come from specific-current extraction sweeps that the model's bench
+simulates at the same corner and temperatures as the transistors, through
 the sign-off's own header ($SIGNOFF_HEADER: models, corner, mismatch seed).
 
     python -m lawmote.model bench      the sign-off's command bench `model` (in $SIGNOFF_DIR)
@@ -56,7 +66,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq
 
-from . import ekv, measure, raw
+from . import ekv, measure, raw, vtrim
 
 # --- the design's table (architecture, "Principle" and "As built") ------------------------
 TABLE = {
@@ -82,10 +92,10 @@ TABLE = {
 # The pair device is swept as M2 (diode) and as M1 (source on VX, drain held by the cascode MC1 0.25 to 0.31 V above
 # it: swept at 0.2 and 0.4 V, since this kit's 4 um devices still show a drain-induced
 # threshold shift of about 27 mV/V), and MC1 itself with its source on D1 (near 0.35 V).
-# The buffer's inputs are self-cascoded: each lower device (one 2/4 um on VR, six 2/0.67 um in
-# series on VFB) under its 32/4 um upper device on the same gate, sources on the tail node.
+# The buffer's inputs are self-cascoded: each lower half (a trim stack, TRIM_DEVICES) under its
+# 32/4 um upper device on the same gate, sources on the tail node.
 UNIT = [(1.0, 0.15, 1)] * 28
-UPPER = [(32.0, 4.0, 8)]
+UPPER = [vtrim.UPPER]
 VX_SOURCES = (0.05, 0.10)       # VX spans about 60 to 95 mV
 TAIL_SOURCES = (0.15, 0.30)     # the buffer's tail node sits about 0.2 V above VSS
 M1_VDS = (0.2, 0.4)             # D1 - VX brackets
@@ -109,10 +119,6 @@ DEVICES = {
     "pu": ("p", [(0.75, 3.0, 1)], "diode", (0.0,)),                  # the PMOS unit as the diode M3
     "pu_lo": ("p", [(0.75, 3.0, 1)], PU_VSD[0], (0.0,)),               # and as a mirror output
     "pu_hi": ("p", [(0.75, 3.0, 1)], PU_VSD[1], (0.0,)),
-    "ni_lo": ("n", UPPER + [(2.0, 4.0, 1)], BUF_VDS[0], TAIL_SOURCES),       # XM1T over XM1B
-    "ni_hi": ("n", UPPER + [(2.0, 4.0, 1)], BUF_VDS[1], TAIL_SOURCES),
-    "inv_lo": ("n", UPPER + [(2.0, 0.67, 1)] * 6, BUF_VDS[0], TAIL_SOURCES),  # XM2T over XM2B1..6
-    "inv_hi": ("n", UPPER + [(2.0, 0.67, 1)] * 6, BUF_VDS[1], TAIL_SOURCES),
     "mb": ("n", [(0.35, 4.0, 1)] * 16, MB_VD, (0.0,)),                # bias bank's MB stack
 }
 # The inversion range each sweep's parameters are fitted over: the range the device works in
@@ -120,8 +126,7 @@ DEVICES = {
 # parameters reproduce it there (lawmote.ekv.extract). M7's forward end runs at IC 2.5 to 6.
 FIT_IC = {"m6": (0.2, 8.0), "m7_lo": (2.0, 8.0), "m7_hi": (2.0, 8.0), "m9": (0.2, 8.0),
           "m2": (0.01, 30.0), "m1_lo": (0.002, 0.2), "m1_hi": (0.002, 0.2), "mc1": (0.01, 2.0),
-          "pu": (0.05, 5.0), "pu_lo": (0.05, 5.0), "pu_hi": (0.05, 5.0), "ni_lo": (0.2, 20.0), "ni_hi": (0.2, 20.0),
-          "inv_lo": (0.2, 20.0), "inv_hi": (0.2, 20.0), "mb": (3.0, 100.0)}
+          "pu": (0.05, 5.0), "pu_lo": (0.05, 5.0), "pu_hi": (0.05, 5.0), "mb": (3.0, 100.0)}
 # M7's triode sweeps show no saturated weak-inversion plateau, so they take the slope factor
 # n of the same unit's saturated sweep (M6's, at its source's lower end) and fit VT0 and IS.
 N_FROM = {"m7_lo": "m6", "m7_hi": "m6"}
@@ -129,6 +134,46 @@ N_FROM = {"m7_lo": "m6", "m7_hi": "m6"}
 TEMPS = [-20, -5, 10, 27, 40, 55, 70, 85]   # extraction and comparison temperatures, C
 SWEEP = (-0.2, 1.2, 0.002)                    # gate (NMOS) or source-gate (PMOS) sweep, V
 CURRENT_FLOOR = 1e-12                        # below this a sweep point is junction leakage
+
+# The buffer's trim stacks (lawmote.vtrim), each swept as the circuit uses it: UPPER over the
+# stack's segments (W = vtrim.W_UM), source on the tail, drain at the two voltages that bracket
+# either input's drain; named after their subcircuits, tsf<k> (FINE[k], the VR side) and tsc<c>
+# (COARSE[c], the VFB side). Twelve stacks of 13 to 37 segments are five times the devices of
+# the deck above, so they have their own deck, on a sweep of only the gates that the extraction
+# needs (weak inversion, IC 0.003, to IC 20 with the source on the tail: 0.15 to 1.25 V over
+# corners and temperature) at 5 mV steps: twice the time of the deck above (28 s against 15 s
+# at tt) instead of four times. Against 2 mV steps the model's VREF moves by at most 0.5 mV at
+# any code and temperature (0.1 mV at the mid code), at tt.
+STACKS = {**{f"tsf{k}": s for k, s in enumerate(vtrim.FINE)},
+          **{f"tsc{c}": s for c, s in enumerate(vtrim.COARSE)}}
+
+
+def stack_segments(stack):
+    """UPPER over the stack's segments, drain to source, as (w, l, ng) in um."""
+    return UPPER + [(vtrim.W_UM, l, 1) for l in vtrim.widths(stack)]
+
+
+TRIM_DEVICES = {f"{name}_{end}": ("n", stack_segments(stack), vds, TAIL_SOURCES)
+                for name, stack in STACKS.items() for end, vds in zip(("lo", "hi"), BUF_VDS)}
+FIT_IC.update({name: (0.5, 10.0) for name in TRIM_DEVICES})   # they work at IC about 2
+TRIM_SWEEP = (0.1, 1.3, 0.005)
+
+# The trim's selection trees (netlist lawmote_buf) take no gate current but leak: at any code each
+# level of a tree leaves one pass device (0.5/0.5 um, gate low) off between a node at its input's
+# potential and a node held at VSS, and one hold-down (0.15/0.13 um, gate low) off on that node.
+# So VR sinks the fine tree's three levels' leakage and VREF the coarse tree's two: 15 nA and
+# 10 nA at ff, 85 C, against M9's 190 nA and each input's 0.9 uA (5 mV off VR, 0.9 mV off
+# VREF - VR). One level is swept with its drains on the gate line (gates, sources and bulk at
+# VSS): TREE_LEAK, read as a current against that voltage.
+TREE_LEAK = {"pass": (0.5, 0.5), "hold": (0.15, 0.13)}    # (w, l) um of one level's off devices
+TREE_LEVELS = {"vr": 3, "vref": 2}                         # VTRIM2..VTRIM0 and VTRIM4..VTRIM3
+# the decks: (name, its devices, its gate sweep, whether the stacks' inner nodes are guessed at
+# their source voltage, whether the tree's leakage is swept too); each writes <name>.raw, a plot
+# a temperature. The trim deck's operating point at each temperature took 260 Newton iterations
+# from 0 V (a third of its time), 16 with the guess.
+DECKS = (("extract", DEVICES, SWEEP, False, False), ("extract_trim", TRIM_DEVICES, TRIM_SWEEP, True, True))
+TARGET_V = 0.600            # the trim's aim at 27 C
+T_TRIM = 27                 # the temperature the trim is taken at, C
 
 
 class ModelError(RuntimeError):
@@ -158,20 +203,35 @@ A_BETA = {"n": 0.5e-2, "p": 0.33e-2}     # um
 # The drawn devices as the model names them: polarity, W and L of one instance line (um), its
 # m (or ng x m: copies on one line), and how many lines in series or parallel make it (a
 # stack of k segments averages k draws). The buffer's upper input devices and the width draw
-# are not included.
+# are not included. B1 and B2, the buffer's input stacks, are the trim code's (STACK_ROLES).
 MISMATCH = {
     "M1": ("n", 8.0, 4.0, 12, 1), "M2": ("n", 8.0, 4.0, 1, 1),
     "M3": ("p", 0.75, 3.0, 8, 1), "M4": ("p", 0.75, 3.0, 8, 1), "M5": ("p", 0.75, 3.0, 8, 1),
     "M8": ("p", 0.75, 3.0, 5, 1), "M6": ("n", 1.0, 0.15, 1, 28), "M7": ("n", 1.0, 0.15, 1, 28),
     "M9": ("n", 1.0, 0.15, 1, 56), "MC1": ("n", 2.0, 0.5, 1, 1),
-    "B1": ("n", 2.0, 4.0, 1, 1), "B2": ("n", 2.0, 0.67, 1, 6),
     "BM3": ("p", 8.0, 4.0, 2, 1), "BM4": ("p", 8.0, 4.0, 2, 1),
 }
+# the selected stack of each buffer input: B1 FINE[code & 7] on VR, B2 COARSE[code >> 3] on VFB;
+# its segments in series, all of width vtrim.W_UM, average their draws over W x the stack's length
+STACK_ROLES = ("B1", "B2")
+ROLES = (*MISMATCH, *STACK_ROLES)
 
 
-def mismatch_sigma(role):
-    """(sigma of VT in V, sigma of beta as a fraction) of one transistor of MISMATCH."""
-    pol, w, l, m, lines = MISMATCH[role]
+def buffer_stacks(code=vtrim.MID_CODE):
+    """The sweeps' names of the stacks a trim code selects: (VR side, VFB side) =
+    (tsf<k>, tsc<c>) for code = 8c + k."""
+    c, k = vtrim.split(code)
+    return f"tsf{k}", f"tsc{c}"
+
+
+def mismatch_sigma(role, code=vtrim.MID_CODE):
+    """(sigma of VT in V, sigma of beta as a fraction) of one transistor of ROLES; B1 and B2
+    are the stacks that the trim code selects."""
+    if role in STACK_ROLES:
+        side = buffer_stacks(code)[STACK_ROLES.index(role)]
+        pol, w, l, m, lines = "n", vtrim.W_UM, vtrim.length(STACKS[side]), 1, 1
+    else:
+        pol, w, l, m, lines = MISMATCH[role]
     area = w * l * m * lines
     return A_VT[pol] / math.sqrt(area), A_BETA[pol] / math.sqrt(area)
 
@@ -182,6 +242,29 @@ def shifted(device, role, offsets):
         return device
     dvt, dbeta = offsets[role]
     return ekv.Device(device.vt0 + dvt, device.i_s * (1.0 + dbeta), device.n, device.temp_c)
+
+
+class Leak:
+    """A leakage current against the voltage of the node it leaves, at one temperature: one
+    level of a trim selection tree (TREE_LEAK), linear between its sweep's points."""
+
+    def __init__(self, v, i):
+        self.v, self.i = np.asarray(v, dtype=float), np.asarray(i, dtype=float)
+
+    def current(self, v):
+        return float(np.interp(v, self.v, self.i))
+
+    def as_dict(self):
+        return {f"{v:g}": self.current(v) for v in (0.45, 0.5, 0.55, 0.6, 0.65)}
+
+
+def tree_leak(devices, node):
+    """The leakage (A) that the selection tree on VR or VREF (TREE_LEVELS) draws from the node
+    at voltage v, as a function of v. Raises ModelError without the tree's sweep."""
+    if "tree_leak" not in devices:
+        raise ModelError("no sweep of the trim tree's leakage (tree_leak)")
+    leak = devices["tree_leak"]
+    return lambda v: TREE_LEVELS[node] * leak.current(v)
 
 
 class Mirror:
@@ -279,19 +362,30 @@ def core_current(devices, vdd, table=TABLE, offsets=None):
     return i0, vx, vgc, pair(i0, vgc, mirror)[1], mirror
 
 
-def buffer_output(vr, i_tail, vdd, devices, offsets=None):
-    """VREF of the unity-gain buffer. Each side (a lower device under its upper one, taken
-    as one device, between its sweeps at two drain voltages and over the tail's voltage)
-    carries its share of the tail in saturation: half, as the buffer's PMOS mirror (8/4 um,
-    taken as BUF_MIRROR PMOS units) divides it. The VR side's drain is the mirror's diode,
-    VDD - VSG; the VFB side's is VREF. The VR side fixes the common source VS, and VREF is the
-    gate voltage at which the VFB side carries the mirrored current from VS:
-        VS = Ut (vp_ni(VR) - v(q(IC_ni))),   VREF = VT0_inv + n_inv (VS + Ut v(q(IC_inv)))."""
-    i_h = i_tail / 2
-    unit = devices["pu"].at(0.0).scaled(BUF_MIRROR)
-    d3, d4 = shifted(unit, "BM3", offsets), shifted(unit, "BM4", offsets)
-    vsg = brentq(lambda v: d3.current(v, 0.0, v) - i_h, -0.3, 1.5, xtol=1e-12)
-    i_inv = i_h * d4.current(vsg) / d3.current(vsg)
+def buffer_output(vr, i_tail, vdd, devices, offsets=None, code=vtrim.MID_CODE):
+    """VREF of the unity-gain buffer at a trim code. Each side (its selected stack under its
+    upper device, taken as one device, between its sweeps at two drain voltages and over the
+    tail's voltage; the unselected stacks carry nothing) carries its share of the tail in
+    saturation, as the buffer's PMOS mirror and the coarse tree's leakage I_lk off VREF divide it.
+    The mirror (8/4 um, taken as BUF_MIRROR PMOS units, Mirror) has M3 as the VR side's diode
+    and M4's drain on VREF: M4 carries r(VREF) times M3's current, r the unit's current at
+    VSD = VDD - VREF over its current at the diode's VSG (1 at equal drains, but for mismatch):
+        I1 + I2 = I_tail,   I2 = r I1 - I_lk   ->   I1 = (I_tail + I_lk) / (1 + r).
+    The VR side (FINE[k]) has its drain on the mirror's diode, VDD - VSG; the VFB side
+    (COARSE[c]) on VREF. The VR side fixes the common source VS, and VREF is the gate voltage
+    at which the VFB side carries I2 from VS:
+        VS = Ut (vp_f(VR) - v(q(IC1))),   VREF = VT0_c + n_c (VS + Ut v(q(IC2))).
+    Raises ModelError when a selected stack or the tree's leakage has no sweep."""
+    fine, coarse = buffer_stacks(code)
+    missing = [f"{name}_{end}" for name in (fine, coarse) for end in ("lo", "hi") if f"{name}_{end}" not in devices]
+    if missing:
+        raise ModelError(f"trim code {code}: no extraction sweep of {', '.join(missing)}")
+    leak = tree_leak(devices, "vref")
+    mirror = Mirror(devices, i_tail / 2, BUF_MIRROR, "BM3", offsets)
+    vsg = mirror.vsg
+
+    def r(vref):
+        return mirror.out(BUF_MIRROR, vdd - vref, "BM4") / (i_tail / 2)
 
     def side(name, role, vs, vd):
         f = np.clip((vd - vs - BUF_VDS[0]) / (BUF_VDS[1] - BUF_VDS[0]), -1.0, 2.0)
@@ -299,28 +393,31 @@ def buffer_output(vr, i_tail, vdd, devices, offsets=None):
 
     vs, vref = 0.2, vr + 0.06
     for _ in range(100):
-        new = side("ni", "B1", vs, vdd - vsg).vs_sat(vr, i_h)
-        vref = side("inv", "B2", new, vref).vg_sat(i_inv, new)
+        i1 = (i_tail + leak(vref)) / (1 + r(vref))
+        new = side(fine, "B1", vs, vdd - vsg).vs_sat(vr, i1)
+        vref = side(coarse, "B2", new, vref).vg_sat(r(vref) * i1 - leak(vref), new)
         if abs(new - vs) < 1e-10:
             break
         vs = new
     return vref
 
 
-def solve(devices, temp_c, vdd, table=TABLE, offsets=None):
-    """The model at one temperature and supply from the extracted devices (name ->
-    ekv.SourceFamily); offsets: mismatch of single transistors (see shifted)."""
+def solve(devices, temp_c, vdd, table=TABLE, offsets=None, code=vtrim.MID_CODE):
+    """The model at one temperature, supply and VREF trim code from the extracted devices
+    (name -> ekv.SourceFamily); offsets: mismatch of single transistors (see shifted)."""
     m9 = shifted(devices["m9"].at(0.0), "M9", offsets)
     i0, vx, _, _, mirror = core_current(devices, vdd, table, offsets)
     q = i0 / ekv.blend(devices["m7_lo"].at(0.0), devices["m7_hi"].at(0.0), 0.5).i_s   # Q = I0/IS7
-    # M8 (X units of the diode's 8) into M9; VR = VT0 + n Ut (2 q9 + ln q9), q9 from IC9
+    # M8 (X units of the diode's 8) into M9, less the fine tree's leakage off VR;
+    # VR = VT0 + n Ut (2 q9 + ln q9), q9 from IC9
+    leak = tree_leak(devices, "vr")
     vr = 0.5
-    for _ in range(4):
-        i9 = mirror.out(8 * table["X"], vdd - vr, "M8")
+    for _ in range(6):
+        i9 = mirror.out(8 * table["X"], vdd - vr, "M8") - leak(vr)
         vr = m9.vg_sat(i9)
-    ic9 = i9 / m9.i_s                              # = Q X / Y when IS9 = Y IS7
+    ic9 = i9 / m9.i_s                              # = Q X / Y when IS9 = Y IS7 and nothing leaks
     i_tail = table["TAIL"] * mirror.out(8 * table["VBN_FEED"], vdd - VBN)
-    vref = buffer_output(vr, i_tail, vdd, devices, offsets)
+    vref = buffer_output(vr, i_tail, vdd, devices, offsets, code)
     i_mb = devices["mb"].at(0.0).current(vr)
     # MB into the bias bank's diode MD (MD_UNITS units); the delivered units at VIB
     bias = Mirror(devices, i_mb, table["MD_UNITS"], "MD")
@@ -328,19 +425,66 @@ def solve(devices, temp_c, vdd, table=TABLE, offsets=None):
     return Point(temp_c, i0, q, vx, ic9, vr, vref, ibias, i_tail)
 
 
-def vref_sigma(devices, temp_c, vdd, table=TABLE, dvt=1e-3, dbeta=1e-2):
-    """VREF's mismatch sigma (V) from each transistor's Pelgrom sigma and the model's own
-    sensitivity to it (central differences of dVT and dbeta): sigma^2 = sum over transistors
-    of (dVREF/dVT sigma_VT)^2 + (dVREF/dbeta sigma_beta)^2. Returns (sigma, {role: part})."""
+def vref_codes(devices, point, vdd):
+    """VREF at every trim code 0..31 at the point's temperature: the buffer alone changes with
+    the code, on the point's VR and tail current."""
+    return [buffer_output(point.vr, point.i_tail, vdd, devices, code=code) for code in range(2 ** vtrim.BITS)]
+
+
+def nearest_code(vrefs, target=TARGET_V):
+    """The code whose VREF (a list by code) is nearest the target; the lower code on a tie. No
+    order or equal steps assumed."""
+    return min(range(len(vrefs)), key=lambda code: (abs(vrefs[code] - target), code))
+
+
+def trim_errors(temps, vref_by_code, target=TARGET_V, t_trim=T_TRIM):
+    """The trim the model picks and what it leaves: vref_by_code[i] is VREF by code at temps[i].
+    The code is the nearest the target at t_trim; err27 = |VREF(code, t_trim) - target| and
+    errt = the largest |VREF(code, T) - target| over temps (V). Returns (code, err27, errt)."""
+    at = [k for k, t in enumerate(temps) if t == t_trim]
+    if not at:
+        raise ModelError(f"no VREF at the trim's temperature {t_trim} C")
+    code = nearest_code(vref_by_code[at[0]], target)
+    return code, abs(vref_by_code[at[0]][code] - target), max(abs(v[code] - target) for v in vref_by_code)
+
+
+def vref_sensitivities(devices, temp_c, vdd, table=TABLE, code=vtrim.MID_CODE, dvt=1e-3, dbeta=1e-2):
+    """VREF's sensitivity to each transistor's offsets at one temperature and code, by central
+    differences: {role: (dVREF/dVT, dVREF/(dbeta/beta))}, in V/V and V."""
+    def vref(offset):
+        return solve(devices, temp_c, vdd, table, offset, code).vref
+    return {role: ((vref({role: (dvt, 0.0)}) - vref({role: (-dvt, 0.0)})) / (2 * dvt),
+                   (vref({role: (0.0, dbeta)}) - vref({role: (0.0, -dbeta)})) / (2 * dbeta))
+            for role in ROLES}
+
+
+def sigma_parts(sens, code=vtrim.MID_CODE):
+    """VREF's mismatch sigma (V) from sensitivities (vref_sensitivities) and each transistor's
+    Pelgrom sigma, the draws independent: sigma^2 = sum over transistors of
+    (dVREF/dVT sigma_VT)^2 + (dVREF/dbeta sigma_beta)^2. Returns (sigma, {role: part})."""
     parts = {}
-    for role in MISMATCH:
-        s_vt, s_beta = mismatch_sigma(role)
-        up = solve(devices, temp_c, vdd, table, {role: (dvt, 0.0)}).vref
-        down = solve(devices, temp_c, vdd, table, {role: (-dvt, 0.0)}).vref
-        b_up = solve(devices, temp_c, vdd, table, {role: (0.0, dbeta)}).vref
-        b_down = solve(devices, temp_c, vdd, table, {role: (0.0, -dbeta)}).vref
-        parts[role] = math.hypot((up - down) / (2 * dvt) * s_vt, (b_up - b_down) / (2 * dbeta) * s_beta)
+    for role, (a_vt, a_beta) in sens.items():
+        s_vt, s_beta = mismatch_sigma(role, code)
+        parts[role] = math.hypot(a_vt * s_vt, a_beta * s_beta)
     return math.sqrt(sum(v * v for v in parts.values())), parts
+
+
+def change_sigma(sens_t, sens_ref, code=vtrim.MID_CODE):
+    """Sigma (V) of VREF(T) - VREF(T_ref) over the mismatch: what a trim at T_ref cannot take
+    out. Each transistor's draw (dVT, dbeta) is taken the same at both temperatures, so it
+    moves the change by the difference of its sensitivities:
+        sigma^2 = sum ((a_vt(T) - a_vt(T_ref)) sigma_VT)^2 + ((a_beta(T) - a_beta(T_ref)) sigma_beta)^2.
+    sens_t, sens_ref: vref_sensitivities at T and T_ref, over the same roles."""
+    if set(sens_t) != set(sens_ref):
+        raise ModelError(f"sensitivities over different transistors: {sorted(set(sens_t) ^ set(sens_ref))}")
+    return sigma_parts({role: (a_vt - sens_ref[role][0], a_beta - sens_ref[role][1])
+                        for role, (a_vt, a_beta) in sens_t.items()}, code)[0]
+
+
+def vref_sigma(devices, temp_c, vdd, table=TABLE, code=vtrim.MID_CODE, dvt=1e-3, dbeta=1e-2):
+    """VREF's mismatch sigma (V) at one temperature and code from each transistor's Pelgrom
+    sigma and the model's own sensitivity to it (sigma_parts). Returns (sigma, {role: part})."""
+    return sigma_parts(vref_sensitivities(devices, temp_c, vdd, table, code, dvt, dbeta), code)
 
 
 def q_thesis(table=TABLE):
@@ -389,16 +533,36 @@ def device_lines(tag, spec, vs, gate_node):
     return lines
 
 
-def extraction_deck(header, temps=TEMPS, sweep=SWEEP, devices=DEVICES):
+def leak_lines(gate_node):
+    """SPICE lines of one level of a selection tree, off (TREE_LEAK): its drains on the swept
+    line through the ammeter Vtree_leak, gates, sources and bulk at VSS."""
+    lines = ["* tree_leak: one level of a trim selection tree, off: "
+             + ", ".join(f"{k} {w:g}/{l:g} um" for k, (w, l) in TREE_LEAK.items()) + "; drains on the sweep",
+             f"Vtree_leak {gate_node} d_tree_leak 0"]
+    lines += [f"Xtree_leak_{k} d_tree_leak 0 0 0 sg13_lv_nmos w={w:g}u l={l:g}u ng=1 m=1" for k, (w, l) in TREE_LEAK.items()]
+    return lines
+
+
+def extraction_deck(header, temps=TEMPS, sweep=SWEEP, devices=DEVICES, name="extract", guess=False, leak=False):
+    """The deck of one set of sweeps on one gate line: a DC sweep a temperature, each written
+    as a plot of <name>.raw. guess: the inner nodes of each NMOS stack that is not a diode start
+    the operating point at its source voltage (the guess alone, not the solution). leak: the
+    tree's leakage is swept on the same line (leak_lines)."""
     lo, hi, step = sweep
     out = ["* Lawmote model: specific-current extraction sweeps, one per device (generated by lawmote/model.py)",
            f".include {header}", "VG g 0 0"]
-    for tag, name, vs in sweep_tags(devices):
-        out += device_lines(tag, devices[name], vs, "g")
+    for tag, device, vs in sweep_tags(devices):
+        out += device_lines(tag, devices[device], vs, "g")
+        pol, segments, drain, _ = devices[device]
+        if guess and pol == "n" and drain != "diode" and len(segments) > 1:
+            out.append(".nodeset " + " ".join(f"v({tag}_{k})={vs:g}" for k in range(1, len(segments))))
     names = " ".join(f"i(v{tag})" for tag, _, _ in sweep_tags(devices))
+    if leak:
+        out += leak_lines("g")
+        names += " i(vtree_leak)"
     out += [".control", "set num_threads=1", "set appendwrite"]
     for t in temps:
-        out += [f"option temp={t}", f"dc vg {lo:g} {hi:g} {step:g}", f"write extract.raw {names}"]
+        out += [f"option temp={t}", f"dc vg {lo:g} {hi:g} {step:g}", f"write {name}.raw {names}"]
     out += [".endc", ".end"]
     return "\n".join(out) + "\n"
 
@@ -419,18 +583,28 @@ REN vdd en 1k
 RT2 vdd trim2 1k
 RT1 trim1 0 1k
 RT0 trim0 0 1k
-XDUT vdd 0 en trim0 trim1 trim2 vref ibias lawmote
-XW 0 xdut.xo.eni xdut.xo.enb xdut.xo.vgp xdut.xo.vr xdut.xo.vbn vref ibias en trim0 trim1 trim2 lawmote_wires
+* VREF trim at the mid code 15 (VTRIM3..VTRIM0 high, VTRIM4 low): the untrimmed VREF, at
+* which every row is taken
+RV4 vtrim4 0 1k
+RV3 vdd vtrim3 1k
+RV2 vdd vtrim2 1k
+RV1 vdd vtrim1 1k
+RV0 vdd vtrim0 1k
+XDUT vdd 0 en trim0 trim1 trim2 vtrim0 vtrim1 vtrim2 vtrim3 vtrim4 vref ibias lawmote
+XW 0 xdut.xo.eni xdut.xo.enb xdut.xo.vgp xdut.xo.vr xdut.xo.vbn vref ibias en trim0 trim1 trim2 vtrim0 vtrim1 vtrim2 vtrim3 vtrim4 lawmote_wires
 CL vref 0 2p
 VIB ibias 0 0.5
 .nodeset v(xdut.xo.vgp)={{vdd-0.35}} v(xdut.xo.vr)=0.53 v(vref)=0.6
 * Newton's budget for the operating point and each sweep point, as the drift bench's: with
 * ngspice's defaults the first point fell back to a transient operating point at tt and ss
 .option itl1=1000 itl2=1000
+* the sweep falls from 85 C, where the operating point converges (source stepping) at tt, ss
+* and ff; with the VREF trim's selection trees a sweep from -20 C found none at ss (gmin and
+* source stepping and the transient fallback all failed)
 .control
 set num_threads=1
 save v(vref) v(xdut.xo.vr) v(xdut.xo.vgp) i(vib) i(vdd)
-dc temp -20 85 1
+dc temp 85 -20 -1
 write circuit.raw v(vref) v(xdut.xo.vr) v(xdut.xo.vgp) i(vib) i(vdd)
 .endc
 .end
@@ -438,8 +612,11 @@ write circuit.raw v(vref) v(xdut.xo.vr) v(xdut.xo.vgp) i(vib) i(vdd)
 
 
 def run_ngspice(deck, folder, name):
+    """Run the deck as <name>.sp in the folder; its raw file <name>.raw (appended to plot by
+    plot) is removed first."""
     path = Path(folder) / f"{name}.sp"
     path.write_text(deck)
+    (Path(folder) / f"{name}.raw").unlink(missing_ok=True)
     log = Path(folder) / f"{name}.log"
     with open(log, "w") as out:
         rc = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=out,
@@ -471,11 +648,13 @@ def read_extraction(path, temps=TEMPS, devices=DEVICES):
             else:
                 vd = np.full(vg.shape, vs + drain)
             # the channel's current only: the junctions' leakage, the sweep's smallest current
-            # (the gate far below the threshold), taken off and the points kept well above it;
-            # a diode's drain above its source
-            leak = float(np.min(np.abs(i_d)))
+            # (the gate far below the threshold), taken off and the points kept well above it
+            # and past it (below it a wide device's gate-induced drain leakage rises as the gate
+            # falls under its source); a diode's drain above its source
+            low = int(np.argmin(np.abs(i_d)))
+            leak = float(np.abs(i_d[low]))
             i_d = i_d - leak
-            keep = (i_d > max(CURRENT_FLOOR, 10 * leak)) & (vd > vs + 0.01)
+            keep = (i_d > max(CURRENT_FLOOR, 10 * leak)) & (vd > vs + 0.01) & (np.arange(vg.size) > low)
             n = ekv.SourceFamily(found[N_FROM[name]]).at(0.0).n if name in N_FROM else None
             try:
                 found.setdefault(name, {})[vs] = ekv.extract(vg[keep], i_d[keep], temp, vd=vd[keep], vs=vs, n=n,
@@ -486,10 +665,26 @@ def read_extraction(path, temps=TEMPS, devices=DEVICES):
     return out
 
 
+def read_params(folder, temps=TEMPS, decks=DECKS):
+    """{temp: {device: ekv.SourceFamily, "tree_leak": Leak}} of every deck's raw file in the
+    run folder, merged."""
+    out = {t: {} for t in temps}
+    for name, devices, _, _, leak in decks:
+        path = Path(folder) / f"{name}.raw"
+        for t, found in read_extraction(path, temps, devices).items():
+            out[t].update(found)
+        for k, t in enumerate(temps if leak else ()):
+            data = raw.read(path, ["i(vtree_leak)"], plot=k)
+            out[t]["tree_leak"] = Leak(data["axis"], data["i(vtree_leak)"])
+    return out
+
+
 def read_circuit(path):
+    """The circuit's sweep over temperature (run falling), in rising temperature."""
     data = raw.read(path, ["v(vref)", "v(xdut.xo.vr)", "i(vib)"])
-    return {"temp_c": data["axis"], "vref_v": data["v(vref)"], "vr_v": data["v(xdut.xo.vr)"],
-            "ibias_na": 1e9 * data["i(vib)"]}
+    rising = np.argsort(data["axis"])
+    return {"temp_c": data["axis"][rising], "vref_v": data["v(vref)"][rising],
+            "vr_v": data["v(xdut.xo.vr)"][rising], "ibias_na": 1e9 * data["i(vib)"][rising]}
 
 
 def compare(points, circuit):
@@ -513,14 +708,17 @@ def bench(folder):
     if not header or not netlist:
         raise ModelError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set (run through signoff)")
     root = Path.cwd()
-    run_ngspice(extraction_deck(header), folder, "extract")
+    for name, devices, sweep, guess, leak in DECKS:
+        run_ngspice(extraction_deck(header, TEMPS, sweep, devices, name, guess, leak), folder, name)
     run_ngspice(circuit_deck(header, netlist, root), folder, "circuit")
-    params = read_extraction(folder / "extract.raw")
+    params = read_params(folder)
     vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
-    points = [solve(params[t], t, vdd) for t in TEMPS]
+    points = [solve(params[t], t, vdd) for t in TEMPS]      # at the mid code, as the circuit deck
     circuit = read_circuit(folder / "circuit.raw")
     rows, err, err_vr = compare(points, circuit)
     at27 = next(p for p in points if p.temp_c == 27)
+    by_code = [vref_codes(params[p.temp_c], p, vdd) for p in points]
+    code, err27, errt = trim_errors(TEMPS, by_code)
     result = {
         "corner": os.environ.get("SIGNOFF_CORNER"), "vdd": float(os.environ.get("SIGNOFF_VDD", "nan")),
         "temp_c": [p.temp_c for p in points],
@@ -530,17 +728,25 @@ def bench(folder):
         "i0_model_na": [1e9 * p.i0 for p in points], "q_model": [p.q for p in points],
         "ic9_model": [p.ic9 for p in points], "vx_model_mv": [1e3 * p.vx for p in points],
         "vref_err_mv": err, "vr_err_mv": err_vr,
+        "mid_code": vtrim.MID_CODE,
+        "vref_by_code_model_v": by_code,
+        "trim": {"target_v": TARGET_V, "temp_c": T_TRIM, "code": code, "err27_mv": 1e3 * err27,
+                 "errt_mv": 1e3 * errt,
+                 "about": "vref_by_code_model_v[i][code] is VREF at temp_c[i]; the code nearest "
+                          "target_v at temp_c; errt the largest |VREF(code, T) - target_v| over temp_c"},
         "params": {t: {name: d.as_dict() for name, d in params[t].items()} for t in TEMPS},
         "sweep": {"temp_c": circuit["temp_c"].tolist(), "vref_v": circuit["vref_v"].tolist(),
                   "ibias_na": circuit["ibias_na"].tolist()},
         "transistors": "whole circuit (lawmote_open, lawmote) on the sign-off's cells: "
-                       "lawmote_ref as $SIGNOFF_NETLIST gives it, DC sweep -20..85 C",
+                       "lawmote_ref as $SIGNOFF_NETLIST gives it, DC sweep 85..-20 C, "
+                       "at the mid trim code",
         "model": "lawmote/model.py",
     }
     (folder / "model.json").write_text(json.dumps(result, indent=1))
     figures = [("vref_err_mv", err), ("vr_err_mv", err_vr), ("vref_model_v", at27.vref),
                ("ibias_model_na", 1e9 * at27.ibias), ("q_model", at27.q), ("ic9_model", at27.ic9),
-               ("ibias_min_na", float(np.min(circuit["ibias_na"])))]
+               ("ibias_min_na", float(np.min(circuit["ibias_na"]))),
+               ("trim_code_model", code), ("trim_err27_mv_model", 1e3 * err27), ("trim_errt_mv_model", 1e3 * errt)]
     return figures
 
 
@@ -597,10 +803,17 @@ def report(corner, vdd, duty, out, t_on, n_wakes):
     folders, _ = signoff_sim("signoff/lawmote.toml", "model", corner, vdd, out / "model")
     run = folders[0]
     record = json.loads((run / "model.json").read_text())
-    params = read_extraction(run / "extract.raw")
+    params = read_params(run)
     points = [solve(params[t], t, vdd) for t in TEMPS]
     at27 = next(p for p in points if p.temp_c == 27)
     sigma, parts = vref_sigma(params[27], 27, vdd)
+    # trimmed: the model's own code at 27 C, and the mismatch of VREF's change from 27 C to
+    # either end of the temperature range, which that trim leaves
+    by_code = [vref_codes(params[p.temp_c], p, vdd) for p in points]
+    code, err27, errt = trim_errors(TEMPS, by_code)
+    ends = (TEMPS[0], TEMPS[-1])
+    sens = {t: vref_sensitivities(params[t], t, vdd, code=code) for t in (T_TRIM, *ends)}
+    change = {t: change_sigma(sens[t], sens[T_TRIM], code) for t in ends}
     runs["model"] = f"signoff sim signoff/lawmote.toml model --corner {corner} --at vdd={vdd:g}"
     noise_dirs, _ = signoff_sim("noise/lawmote_noise.toml", "noise", corner, vdd, out / "noise")
     f, psd = wake.read_noise(noise_dirs[0] / "noise.raw")
@@ -627,6 +840,8 @@ def report(corner, vdd, duty, out, t_on, n_wakes):
                        "idd_ua": got["idd_ua"], "i_avg_na": i_avg})
     supply.sort(key=lambda r: r["temp_c"])
     static = wake.static_error({corner: ([p.temp_c for p in points], [p.vref for p in points])}, sigma, t_ref=27.0)
+    trimmed = wake.static_error({corner: ([p.temp_c for p in points], [v[code] for v in by_code])},
+                                max(change.values()), about=TARGET_V)
     seeds = seed_sigma(corner)
     result = {
         "corner": corner, "vdd": vdd, "duty": duty, "t_on_s": t_on, "n_wakes": n_wakes,
@@ -639,12 +854,19 @@ def report(corner, vdd, duty, out, t_on, n_wakes):
         "sigma_300_mv": seeds[0] if seeds and seeds[1] == 300 else None,
         "sigma_seeds": ({"mv": seeds[0], "samples": seeds[1], "bench": seeds[2], "record": "docs/mismatch.md"}
                         if seeds else None),
+        "trim": {"code": code, "target_v": TARGET_V, "err27_mv": 1e3 * err27, "errt_mv": 1e3 * errt,
+                 "vref_code_v": [v[code] for v in by_code],
+                 "change_sigma_mv": {f"{t:g}": 1e3 * v for t, v in change.items()},
+                 "vref_27_by_code_v": by_code[TEMPS.index(T_TRIM)]},
         "noise_uv_rms": total_uv,
         "wake": {"wake_to_wake_uv_rms": noise.wake_uv, "wander_uv_rms": noise.wander_uv,
                  "noise_uv_rms": noise.total_uv, "period_us": noise.period_s * 1e6,
                  "static_spread_uv": static.spread_uv, "static_mismatch_3sigma_uv": static.mismatch_uv,
                  "static_uv": static.total_uv,
-                 "threshold_error_uv": static.total_uv + 3 * noise.total_uv},
+                 "threshold_error_uv": static.total_uv + 3 * noise.total_uv,
+                 "static_trim_spread_uv": trimmed.spread_uv, "static_trim_mismatch_3sigma_uv": trimmed.mismatch_uv,
+                 "static_trim_uv": trimmed.total_uv,
+                 "threshold_error_trim_uv": trimmed.total_uv + 3 * noise.total_uv},
         "supply": supply,
         "i_avg_na": max(r["i_avg_na"] for r in supply),
         "runs": runs,
@@ -664,7 +886,7 @@ def print_report(r):
     s = r["sigma_seeds"]
     seeds = (f"{s['mv']:.2f} mV over {s['samples']} fixed seeds of the {s['bench']} bench at {r['corner']} "
              f"(transistors, docs/mismatch.md)" if s else f"no fixed-seed record at {r['corner']}")
-    w = r["wake"]
+    w, t = r["wake"], r["trim"]
     lines = [
         ("model vref_err_mv", r["vref_err_mv"], "largest |model - transistors| over -20..85 C"),
         ("model vref_27_v", r["vref_27_v"], ""), ("model ibias_27_na", r["ibias_27_na"], "trim code 4"),
@@ -674,8 +896,15 @@ def print_report(r):
         ("model noise_uv_rms", r["noise_uv_rms"], "output noise over the .noise sweep (estimate from .noise)"),
         ("model wake_to_wake_uv_rms", w["wake_to_wake_uv_rms"], "independent between wakes (estimate from .noise)"),
         ("model wander_uv_rms", w["wander_uv_rms"], "flicker, correlated between wakes (estimate from .noise)"),
-        ("model static_uv", w["static_uv"], "temperature spread at this corner + 3 sigma mismatch"),
-        ("model threshold_error_uv", w["threshold_error_uv"], "static + 3 x the wake noise"),
+        ("model static_uv", w["static_uv"], "untrimmed (mid code): spread about VREF(27 C) + 3 sigma mismatch"),
+        ("model threshold_error_uv", w["threshold_error_uv"], "untrimmed static + 3 x the wake noise"),
+        ("model trim_code", t["code"], f"VREF trim code nearest {t['target_v']:.3f} V at 27 C (mid code {vtrim.MID_CODE})"),
+        ("model trim_err27_mv", t["err27_mv"], "|VREF(code, 27 C) - target|: the model's own trim step left"),
+        ("model trim_errt_mv", t["errt_mv"], "largest |VREF(code, T) - target| over -20..85 C"),
+        ("model trim_change_sigma_mv", max(t["change_sigma_mv"].values()),
+         "mismatch of VREF(T) - VREF(27 C) at -20 or 85 C, the larger: what the 27 C trim leaves"),
+        ("model static_trim_uv", w["static_trim_uv"], "trimmed: largest |VREF(code, T) - target| + 3 sigma of that change"),
+        ("model threshold_error_trim_uv", w["threshold_error_trim_uv"], "trimmed static + 3 x the wake noise"),
     ]
     for name, value, about in lines:
         print(f"{name} = {value:.6g}" + (f"    # {about}" if about else ""))

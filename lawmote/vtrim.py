@@ -1,8 +1,7 @@
-"""The VREF trim's input stacks: the one table that the netlist (and, once drawn, the layout and the model) share.
+"""The VREF trim's input stacks: the one table that the netlist, the layout and the model share.
 
 VREF = VR + dV, where dV is the gate-voltage difference of the buffer's two input stacks at
-equal current (trim/lawmote_buf.sp, the trimmed buffer's schematic, developed outside the
-sign-off: trim/README.md). Every stack has the same W/L (0.50, as the untrimmed
+equal current (netlist/lawmote_buf.sp). Every stack has the same W/L (0.50, as the untrimmed
 2/4 um input), so the difference between two stacks is a threshold difference alone, nearly
 flat in temperature, and no ratio nUt*ln(k) (PTAT) enters (review R27). A stack is a series of
 segments on one gate; its threshold rises as its segments shorten (this kit's halo implants at

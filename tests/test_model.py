@@ -6,11 +6,13 @@ import math
 import numpy as np
 import pytest
 
-from lawmote import ekv, measure, model, raw
+from lawmote import ekv, measure, model, raw, vtrim
 
 
-def ideal_devices(temp=27.0, dvt_inv=0.0):
-    """Every device the model uses, as one ideal EKV device each (no bias dependence)."""
+def ideal_devices(temp=27.0, stack_vt=None, leak=0.0):
+    """Every device the model uses, as one ideal EKV device each (no bias dependence); every
+    trim stack alike but for the threshold shifts stack_vt (stack name -> dVT0 in V); one
+    level of a selection tree leaks a constant current leak (A)."""
     def fam(vt0, i_s, n):
         return ekv.SourceFamily({0.0: ekv.Device(vt0, i_s, n, temp)})
     unit = (0.48, 2.0e-7, 1.45)
@@ -21,11 +23,10 @@ def ideal_devices(temp=27.0, dvt_inv=0.0):
     devices["mc1"] = fam(0.25, 2.8e-6, 1.22)
     for name in ("pu", "pu_lo", "pu_hi"):
         devices[name] = fam(0.35, 5.0e-8, 1.17)
-    for name in ("ni_lo", "ni_hi"):
-        devices[name] = fam(0.23, 4.0e-7, 1.20)
-    for name in ("inv_lo", "inv_hi"):
-        devices[name] = fam(0.23 + dvt_inv, 4.0e-7, 1.20)
+    for name in model.TRIM_DEVICES:                         # tsf<k>_lo, tsc<c>_hi, ...
+        devices[name] = fam(0.23 + (stack_vt or {}).get(name.rsplit("_", 1)[0], 0.0), 4.0e-7, 1.20)
     devices["mb"] = fam(0.23, 4.5e-9, 1.22)
+    devices["tree_leak"] = model.Leak([0.0, 1.5], [leak, leak])
     return devices
 
 
@@ -61,10 +62,81 @@ def test_vr_is_the_diode_at_x_times_i0_and_moves_with_the_table():
 
 
 def test_equal_buffer_inputs_follow_and_a_threshold_step_shifts_vref():
+    # within 0.1 uV: the buffer's mirror ratio is 1 at any drain voltage but for the ideal
+    # unit's reverse current (1e-6 of its current at the diode's VSD)
     same = model.solve(ideal_devices(), 27.0, 1.2)
-    assert same.vref == pytest.approx(same.vr, abs=1e-9)
-    step = model.solve(ideal_devices(dvt_inv=0.05), 27.0, 1.2)
-    assert step.vref - step.vr == pytest.approx(0.05, abs=1e-9)
+    assert same.vref == pytest.approx(same.vr, abs=1e-7)
+    step = model.solve(ideal_devices(stack_vt={"tsc1": 0.05}), 27.0, 1.2)   # the mid code's VFB side
+    assert step.vref - step.vr == pytest.approx(0.05, abs=1e-7)
+
+
+def test_the_code_splits_into_coarse_on_vfb_and_fine_on_vr():
+    assert model.buffer_stacks() == ("tsf7", "tsc1") and vtrim.MID_CODE == 15
+    assert model.buffer_stacks(8 * 2 + 3) == ("tsf3", "tsc2")
+    assert model.buffer_stacks(0) == ("tsf0", "tsc0") and model.buffer_stacks(31) == ("tsf7", "tsc3")
+    with pytest.raises(ValueError):
+        model.buffer_stacks(32)
+    # stacks alike but for their thresholds: VREF - VR = VT(COARSE[c]) - VT(FINE[k]) exactly
+    vt = {**{f"tsf{k}": -0.0065 * k for k in range(8)}, **{f"tsc{c}": 0.052 * c for c in range(4)}}
+    devices = ideal_devices(stack_vt=vt)
+    point = model.solve(devices, 27.0, 1.2)
+    codes = model.vref_codes(devices, point, 1.2)
+    assert len(codes) == 32 and codes[vtrim.MID_CODE] == pytest.approx(point.vref, abs=1e-12)
+    for code in (0, 7, 8, 15, 21, 31):
+        c, k = code >> 3, code & 7
+        assert codes[code] - point.vr == pytest.approx(vt[f"tsc{c}"] - vt[f"tsf{k}"], abs=1e-7)
+
+
+def test_the_nearest_code_needs_no_order_or_equal_steps():
+    vrefs = [0.560, 0.585, 0.5935, 0.607, 0.640, 0.660]          # 6.5 mV below beats 7 mV above
+    assert model.nearest_code(vrefs) == 2
+    assert model.nearest_code(vrefs[::-1]) == 3
+    assert model.nearest_code([0.595, 0.605, 0.620]) == 0         # a tie: the lower code
+    # err27 at the picked code, errt the worst temperature at that same code
+    code, err27, errt = model.trim_errors([-20, 27, 85], [[0.590, 0.597, 0.610], vrefs[:3], [0.588, 0.5985, 0.611]])
+    assert (code, err27, errt) == (2, pytest.approx(0.0065), pytest.approx(0.011))
+    with pytest.raises(model.ModelError):
+        model.trim_errors([-20, 85], [vrefs, vrefs])
+
+
+def test_the_sigma_of_a_change_takes_the_difference_of_sensitivities():
+    s_m7, b_m7 = model.mismatch_sigma("M7")                      # 28 segments of 1/0.15 um
+    s_b1, _ = model.mismatch_sigma("B1")                          # FINE[7]: 2.70 x 5.40 um
+    assert s_b1 == pytest.approx(3.9e-3 / math.sqrt(2.7 * 5.4), rel=1e-12)
+    at_t = {"M7": (1.2, 0.02), "B1": (0.9, 0.0)}
+    at_27 = {"M7": (1.0, 0.0), "B1": (1.0, 0.0)}
+    hand = math.sqrt((0.2 * s_m7) ** 2 + (0.02 * b_m7) ** 2 + (0.1 * s_b1) ** 2)
+    assert model.change_sigma(at_t, at_27) == pytest.approx(hand, rel=1e-12)
+    assert model.change_sigma(at_27, at_27) == 0.0                # a draw alike at both: the trim takes it
+    with pytest.raises(model.ModelError):
+        model.change_sigma({"M7": (1.0, 0.0)}, at_27)
+    # the stack roles follow the code: COARSE[3] is 5.44 um long
+    assert model.mismatch_sigma("B2", 31)[0] == pytest.approx(3.9e-3 / math.sqrt(2.7 * 5.44), rel=1e-12)
+
+
+def test_the_trees_leakage_loads_vr_and_vref():
+    clean = model.solve(ideal_devices(), 27.0, 1.2)
+    leaky = model.solve(ideal_devices(leak=10e-9), 27.0, 1.2)
+    m9 = ideal_devices()["m9"].at(0.0)
+    # M9 carries M8's current less three levels' leakage (the core's I0 is untouched)
+    assert leaky.i0 == pytest.approx(clean.i0, rel=1e-12)
+    assert (clean.ic9 - leaky.ic9) * m9.i_s == pytest.approx(3 * 10e-9, rel=1e-3)
+    # VREF's two levels: I1 = (I_tail + 2 L)/2 on VR, I2 = (I_tail - 2 L)/2 on VFB, equal stacks
+    dev = ideal_devices()["tsf7_lo"].at(0.0)
+    i1, i2 = (leaky.i_tail + 2e-8) / 2, (leaky.i_tail - 2e-8) / 2
+    offset = dev.n * dev.ut * (ekv.v_from_q(ekv.q_from_ic(i2 / dev.i_s)) - ekv.v_from_q(ekv.q_from_ic(i1 / dev.i_s)))
+    assert leaky.vref - leaky.vr == pytest.approx(offset, abs=1e-7) and offset < -1e-4
+
+
+def test_a_missing_stack_sweep_fails():
+    devices = ideal_devices()
+    del devices["tsf3_hi"]
+    model.solve(devices, 27.0, 1.2)                               # the mid code does not use it
+    with pytest.raises(model.ModelError, match="tsf3_hi"):
+        model.solve(devices, 27.0, 1.2, code=3)
+    del devices["tree_leak"]
+    with pytest.raises(model.ModelError, match="tree_leak"):
+        model.solve(devices, 27.0, 1.2)
 
 
 def test_ibias_is_mb_through_the_trim_ratio():
@@ -75,8 +147,8 @@ def test_ibias_is_mb_through_the_trim_ratio():
 
 def test_the_buffer_input_offset_reaches_vref_one_to_one():
     sigma, parts = model.vref_sigma(ideal_devices(), 27.0, 1.2)
-    assert parts["B1"] == pytest.approx(3.9e-3 / math.sqrt(8.0), rel=0.02)   # unity gain
-    assert parts["B2"] == pytest.approx(3.9e-3 / math.sqrt(2 * 0.67 * 6), rel=0.02)
+    assert parts["B1"] == pytest.approx(3.9e-3 / math.sqrt(2.7 * 5.40), rel=0.02)   # unity gain
+    assert parts["B2"] == pytest.approx(3.9e-3 / math.sqrt(2.7 * 5.40), rel=0.02)
     assert sigma >= max(parts.values())
 
 
@@ -98,6 +170,8 @@ def test_the_circuit_deck_includes_only_the_header_the_cells_the_levels_above_an
     assert "lawmote_ref.sp" not in deck
     guesses = [w for line in deck.splitlines() if line.startswith(".nodeset") for w in line.split()[1:]]
     assert all(g.startswith(("v(xdut.xo.vgp)", "v(xdut.xo.vr)", "v(vref)")) for g in guesses)
+    # one sweep, falling from 85 C, where the operating point converges at every corner
+    assert [line for line in deck.splitlines() if line.startswith("dc ")] == ["dc temp 85 -20 -1"]
 
 
 def test_the_extraction_deck_sweeps_every_device_at_every_temperature():
@@ -109,6 +183,26 @@ def test_the_extraction_deck_sweeps_every_device_at_every_temperature():
     assert ".include /h/header.spice" in deck and "netlist/" not in deck
     # the stacked unit as M9 uses it: Y = 1/2, two units of 28 segments in series
     assert sum(1 for line in deck.splitlines() if line.startswith("Xm9_0_")) == 56
+
+
+def test_the_trim_deck_sweeps_every_stack_under_its_upper_device():
+    name, devices, sweep, guess, leak = model.DECKS[1]
+    deck = model.extraction_deck("/h/header.spice", model.TEMPS, sweep, devices, name, guess, leak)
+    assert {n.rsplit("_", 1)[0] for n in devices} == {f"tsf{k}" for k in range(8)} | {f"tsc{c}" for c in range(4)}
+    assert sum(line.startswith("write extract_trim.raw") for line in deck.splitlines()) == len(model.TEMPS)
+    # COARSE[3]: UPPER (32/4 um, ng=8) over 11 x 0.14 and 26 x 0.15 um, W = 2.7 um; drain 0.7 V above 0.3 V
+    rows = [line.split() for line in deck.splitlines() if line.startswith("Xtsc3_hi_1_")]
+    assert len(rows) == 38 and rows[0][-4:-1] == ["w=32u", "l=4u", "ng=8"]
+    assert [r[-3] for r in rows[1:]] == ["l=0.14u"] * 11 + ["l=0.15u"] * 26
+    assert all(r[-4] == "w=2.7u" for r in rows[1:]) and "VD_tsc3_hi_1 dd_tsc3_hi_1 0 1" in deck
+    # one level of a selection tree, off, its drains on the sweep, in the same deck
+    assert "Vtree_leak g d_tree_leak 0" in deck and "i(vtree_leak)" in deck
+    assert "Xtree_leak_pass d_tree_leak 0 0 0 sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1" in deck
+
+
+def test_a_missing_trim_raw_fails(tmp_path):
+    with pytest.raises(raw.RawFileError, match="extract_trim.raw"):
+        model.read_params(tmp_path, decks=model.DECKS[1:])
 
 
 def test_compare_takes_the_largest_error_in_either_order():

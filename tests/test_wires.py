@@ -11,11 +11,11 @@ sys.path.insert(0, str(ROOT / "tools"))
 import wires  # noqa: E402
 
 PORTS = {
-    "lawmote": "VDD VSS EN TRIM0 TRIM1 TRIM2 VREF IBIAS",
+    "lawmote": "VDD VSS EN TRIM0 TRIM1 TRIM2 VTRIM0 VTRIM1 VTRIM2 VTRIM3 VTRIM4 VREF IBIAS",
     "lawmote_en": "VDD VSS EN ENI ENB",
     "lawmote_ref": "VDD VSS ENI ENB VGP VR",
     "lawmote_bias": "VDD VSS ENI ENB VGP VR TRIM0 TRIM1 TRIM2 VBN IBIAS",
-    "lawmote_buf": "VDD VSS ENI ENB VBN VR VFB VREF",
+    "lawmote_buf": "VDD VSS ENI ENB VBN VR VFB VREF VTRIM0 VTRIM1 VTRIM2 VTRIM3 VTRIM4",
 }
 # Each leaf: 1 fF from every port to VSS (VSS itself aside), and these extra capacitors.
 EXTRA = {
@@ -23,7 +23,7 @@ EXTRA = {
     "lawmote_buf": ["Cx1 VREF VFB 5f", "Cx2 VFB VSS 4f"],
 }
 # The top: every leaf's capacitors on the joined nets, plus its own wiring.
-TOP = """.subckt lawmote VDD VSS EN TRIM0 TRIM1 TRIM2 VREF IBIAS
+TOP = """.subckt lawmote VDD VSS EN TRIM0 TRIM1 TRIM2 VTRIM0 VTRIM1 VTRIM2 VTRIM3 VTRIM4 VREF IBIAS
 X0 a b c VSS sg13_lv_nmos w=1u l=1u
 C0 xo_vgp VSS 9f
 C1 xo_vgp xo_vr 2f
@@ -38,6 +38,11 @@ C9 EN VSS 1f
 C10 TRIM0 VSS 1f
 C11 TRIM1 VSS 1f
 C12 TRIM2 VSS 1f
+C13 VTRIM0 VSS 1f
+C14 VTRIM1 VSS 1f
+C15 VTRIM2 VSS 1f
+C16 VTRIM3 VSS 1f
+C17 VTRIM4 VSS 3f
 .ends lawmote
 """
 

@@ -1,7 +1,7 @@
-"""Writes trim/lawmote_vtrim_stacks.sp, the trimmed buffer's twelve input stacks, from the table in
-lawmote/vtrim.py (a layout script and the model are to read the same table).
+"""Writes netlist/lawmote_vtrim_stacks.sp, the buffer's twelve trim input stacks, from the table
+in lawmote/vtrim.py (the layout script and the model read the same table).
 
-    python tools/vtrim_stacks.py [OUT]      (default trim/lawmote_vtrim_stacks.sp)
+    python tools/vtrim_stacks.py [OUT]      (default netlist/lawmote_vtrim_stacks.sp)
 """
 import sys
 from pathlib import Path
@@ -9,7 +9,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from lawmote import vtrim  # noqa: E402
 
-OUT = "trim/lawmote_vtrim_stacks.sp"
+OUT = "netlist/lawmote_vtrim_stacks.sp"
 
 
 def stack_subckt(name, stack, why):

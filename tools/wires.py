@@ -39,6 +39,11 @@ NETS = [
     ("TRIM0", "TRIM0", [("lawmote_bias", "TRIM0")]),
     ("TRIM1", "TRIM1", [("lawmote_bias", "TRIM1")]),
     ("TRIM2", "TRIM2", [("lawmote_bias", "TRIM2")]),
+    ("VTRIM0", "VTRIM0", [("lawmote_buf", "VTRIM0")]),
+    ("VTRIM1", "VTRIM1", [("lawmote_buf", "VTRIM1")]),
+    ("VTRIM2", "VTRIM2", [("lawmote_buf", "VTRIM2")]),
+    ("VTRIM3", "VTRIM3", [("lawmote_buf", "VTRIM3")]),
+    ("VTRIM4", "VTRIM4", [("lawmote_buf", "VTRIM4")]),
 ]
 TOP = "lawmote"
 UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "a": 1e-18, "u": 1e-6, "m": 1e-3, "": 1.0}
