@@ -3,8 +3,8 @@
 #   make bench CORNER=ss TEMP=-20 VDD=1.08 BENCH=settle
 #   make mismatch                  300 fixed seeds of the mismatch bench at tt, into docs/mismatch.md
 #   make mismatch CORNER=ss        100 fixed seeds of the settle bench at ss (or ff), into docs/mismatch.md
-#   make trim CORNER=ss            the VREF trim under development: its code steps and its search at a
-#                                  corner (SAMPLES=20: fixed-seed samples too; trim/README.md; not in CI)
+#   make trim-samples CORNER=ss    the trim search over 100 fixed seeds at ss (or ff), into docs/trim.md
+#   make vtrim-tempco CORNER=tt    VREF's drift at every trim code (tempco/lawmote_tempco.toml, not in CI)
 #   make crossings                 the corner crossings, each bench once, into docs/crossings.md (not in CI)
 #   make test                      the measurement code's tests
 #   make check                     what CI runs: tests, signoff run on every configuration, pending list
@@ -44,7 +44,7 @@ WIRES   := build/wires/lawmote_wires.sp
 GDS     := $(LEAF_GDS) $(TOP_GDS) $(LEF)
 ATARG   := $(if $(TEMP),--at temp=$(TEMP)) $(if $(VDD),--at vdd=$(VDD))
 
-.PHONY: all bench mismatch trim crossings test check venv layout extract wires layout-png model datasheet clean
+.PHONY: all bench mismatch trim-samples vtrim-tempco crossings test check venv layout extract wires layout-png model datasheet clean
 
 all: check
 
@@ -63,13 +63,15 @@ bench: venv $(WIRES)
 mismatch: venv $(WIRES)
 	$(VENV)/bin/python tools/mismatch.py run $(CORNER) $(SAMPLES)
 
-# The VREF trim under development (trim/README.md): its two benches at CORNER on the schematics
-# (the trimmed buffer is not drawn yet), with the assembled top's wiring between the blocks
-# (trim/lawmote_trim.toml, outside signoff/, so not in CI). SAMPLES=N adds N fixed-seed samples
-# of the search.
-trim: venv $(WIRES)
-	signoff sim trim/lawmote_trim.toml vtrim --corner $(CORNER) --schematic --at temp=27
-	signoff sim trim/lawmote_trim.toml trim_search --corner $(CORNER) --schematic --at temp=27 $(if $(SAMPLES),--samples $(SAMPLES))
+# The VREF trim search over fixed-seed samples at CORNER (SAMPLES empty: 100), into docs/trim.md
+# (not in CI, which samples the search 20 times at tt).
+trim-samples: venv $(WIRES)
+	$(VENV)/bin/python tools/trim_samples.py run $(CORNER) $(SAMPLES)
+
+# VREF's drift at every trim code at CORNER: 32 runs, one per code (tempco/lawmote_tempco.toml,
+# outside signoff/, so not in CI); the figures go to docs/design-notes.md by hand.
+vtrim-tempco: venv $(WIRES)
+	signoff sim tempco/lawmote_tempco.toml vtrim_tempco --corner $(CORNER) -j 4 --at code=$$(seq -s, 0 31) --out build/tempco/$(CORNER)
 
 # The corner crossings of crossings/lawmote_crossings.toml (outside signoff/, so not in CI).
 crossings: venv $(WIRES)
@@ -94,7 +96,7 @@ check: test $(WIRES)
 # every run gets a temp folder of its own, removed afterwards.
 KLAYOUT_RUN = t=$$(mktemp -d) && TMPDIR=$$t KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 KLAYOUT_END = ; s=$$?; rm -rf $$t; exit $$s
-$(LEAF_GDS): build/gds/%.gds: layout/%.py layout/lawmote_draw.py
+$(LEAF_GDS): build/gds/%.gds: layout/%.py layout/lawmote_draw.py lawmote/vtrim.py
 	mkdir -p $(dir $@)
 	$(KLAYOUT_RUN) layout/$*.py $(KLAYOUT_END)
 

@@ -1,5 +1,8 @@
 * drift: VREF over temperature, DC sweep -20..85 C in 1 C steps (27 C is a point), EN high
-* The drift extractor (lawmote.measure, the bench's post script) reads drift.raw and prints
+* Run by lawmote.settled (the bench's command): the sweep's first point, at -20 C, starts Newton
+* from every node's voltage at the end of a settle transient of this deck at -20 C (EN rising from
+* 1 to 2 us); the sweep then follows its solution upward.
+* The drift extractor (lawmote.measure, the command's --post) reads drift.raw and prints
 * the box figure ppm_per_c and vref_v at 27 C. The deck prints ibias_min_na, the lowest
 * delivered bias over the sweep, so a sweep that lands in the zero-current state fails.
 .include ../netlist/lawmote_ref.sp
@@ -9,7 +12,9 @@
 * hierarchy's nets by name
 .include ../build/wires/lawmote_wires.sp
 VDD vdd 0 {vdd}
-REN vdd en 1k
+* EN: high in DC (the analysis); in the settle transient low at t = 0, rising from 1 to 2 us
+VEN ens 0 DC {vdd} PWL(0 0 1u 0 2u {vdd})
+REN ens en 1k
 RT2 vdd trim2 1k
 RT1 trim1 0 1k
 RT0 trim0 0 1k
@@ -24,10 +29,6 @@ XDUT vdd 0 en trim0 trim1 trim2 vtrim0 vtrim1 vtrim2 vtrim3 vtrim4 vref ibias la
 XW 0 xdut.xo.eni xdut.xo.enb xdut.xo.vgp xdut.xo.vr xdut.xo.vbn vref ibias en trim0 trim1 trim2 vtrim0 vtrim1 vtrim2 vtrim3 vtrim4 lawmote_wires
 CL vref 0 2p
 VIB ibias 0 0.5
-* a start for the operating point on the running branch (a guess only, not a constraint), on
-* nets that keep their names in the extracted lawmote_ref: the top cell's nets and its ports
-* VGP, VR and labelled net VGN (the post script fails the run on a guess at a missing node)
-.nodeset v(xdut.xo.vgp)={vdd-0.35} v(xdut.xo.vr)=0.53 v(xdut.xo.xref.vgn)=0.18 v(vref)=0.6
 * Newton's iteration budget for the operating point (itl1) and each sweep point (itl2): with
 * ngspice's defaults (100 and 50) the sweep's first point at -20 C fell back to a transient
 * operating point at tt; with these it converges by Newton and gmin or source stepping at

@@ -3,13 +3,17 @@
 * cell lawmote closes, with VFB fed from VREF through the AC source VLOOP instead of the
 * top cell's wire: T = -v(vref)/v(vfb).
 * Prints pm_deg (180 + phase of T where |T| = 1), ugf_hz, dc_gain_db, ibias_na and ibias_min_na.
+* Run by lawmote.settled (the bench's command): the operating point starts Newton from every
+* node's voltage at the end of a settle transient of this same deck (EN rising from 1 to 2 us).
 .include ../netlist/lawmote_ref.sp
 .include ../netlist/lawmote_open.sp
 * the wiring between the blocks, from the assembled top's extraction (make wires), on the
 * hierarchy's nets by name
 .include ../build/wires/lawmote_wires.sp
 VDD vdd 0 {vdd}
-REN vdd en 1k
+* EN: high in DC (the analysis); in the settle transient low at t = 0, rising from 1 to 2 us
+VEN ens 0 DC {vdd} PWL(0 0 1u 0 2u {vdd})
+REN ens en 1k
 RT2 vdd trim2 1k
 RT1 trim1 0 1k
 RT0 trim0 0 1k
@@ -25,19 +29,11 @@ XW 0 xdut.eni xdut.enb xdut.vgp xdut.vr xdut.vbn vref ibias en trim0 trim1 trim2
 VLOOP vfb vref DC 0 AC 1
 CL vref 0 2p
 VIB ibias 0 0.5
-* a start for the operating point on the running branch (a guess only, not a constraint), on
-* nets that keep their names in the extracted lawmote_ref: the top cell's nets and its ports
-* VGP, VR and labelled net VGN (the post script fails the run on a guess at a missing node)
-.nodeset v(xdut.vgp)={vdd-0.35} v(xdut.vr)=0.53 v(xdut.xref.vgn)=0.18 v(vref)=0.6
-* Newton's iteration budget for the operating point (itl1) and for each gmin step (itl2), and
-* gmin steps of 3 rather than 10 (gminfactor). At -20 C the nodes between the off stacked
-* power-down devices see 1e-14 S or less (the kit's PSP adds no gmin), Newton from the guesses
-* diverges, and gmin stepping meets a fold near 1.9 nS where the low-current branch it follows
-* ends. With ngspice's defaults the operating point at ss came from its transient fallback;
-* finer source stepping (srcsteps=200) cured ss but found no operating point at all at the
-* crossings ff_cold and fs. With these the op and the AC analysis's own operating point
-* converge by gmin stepping at tt, ss, ff and every crossing (the post script's log check
-* fails the run otherwise)
+* Newton's iteration budget for the operating point (itl1) and each gmin step (itl2), and gmin
+* steps of 3 rather than 10 (gminfactor), kept from before the settle pass: with guesses on a
+* few named nets only, Newton diverged at ss, -20 C (the nodes between off stacked devices see
+* 1e-14 S or less; the kit's PSP adds no gmin) and the operating point came from ngspice's
+* transient fallback; the post script's log check fails the run on that fallback
 .option itl1=1000 itl2=1000 gminfactor=3
 .control
 save v(vref) v(vfb) i(vib)

@@ -160,18 +160,19 @@ def test_pelgrom_sigma_of_a_stack_averages_its_segments():
     assert b_p == pytest.approx(0.33e-2 / math.sqrt(0.75 * 3 * 5), rel=1e-12)
 
 
-def test_the_circuit_deck_includes_only_the_header_the_cells_the_levels_above_and_the_wires():
-    deck = model.circuit_deck("/h/header.spice", "/h/cells.spice", model.Path("/p"))
+def test_the_circuit_deck_includes_only_the_header_the_cells_the_levels_above_the_wires_and_the_guesses():
+    deck = model.circuit_deck("/h/header.spice", "/h/cells.spice", model.Path("/p"), ["/r/settled.ns"])
     includes = [line.split()[1] for line in deck.splitlines() if line.lower().startswith(".include")]
     assert includes == ["/h/header.spice", "/h/cells.spice", "/p/netlist/lawmote_open.sp", "/p/netlist/lawmote.sp",
-                        "/p/build/wires/lawmote_wires.sp"]
+                        "/p/build/wires/lawmote_wires.sp", "/r/settled.ns"]
     wires = [line.split() for line in deck.splitlines() if line.startswith("XW ")]
     assert wires and wires[0][-1] == "lawmote_wires" and "xdut.xo.vgp" in wires[0]
     assert "lawmote_ref.sp" not in deck
-    guesses = [w for line in deck.splitlines() if line.startswith(".nodeset") for w in line.split()[1:]]
-    assert all(g.startswith(("v(xdut.xo.vgp)", "v(xdut.xo.vr)", "v(vref)")) for g in guesses)
-    # one sweep, falling from 85 C, where the operating point converges at every corner
-    assert [line for line in deck.splitlines() if line.startswith("dc ")] == ["dc temp 85 -20 -1"]
+    # the only guesses are the settle pass's (lawmote.settled); one sweep, rising from -20 C
+    assert not [line for line in deck.splitlines() if line.startswith(".nodeset")]
+    assert [line for line in deck.splitlines() if line.startswith("dc ")] == ["dc temp -20 85 1"]
+    # EN is low at t = 0 in the settle transient and high in DC
+    assert any(line.startswith("VEN ens 0 DC {vdd} PWL(0 0 1u") for line in deck.splitlines())
 
 
 def test_the_extraction_deck_sweeps_every_device_at_every_temperature():

@@ -3,9 +3,10 @@
     python3 tools/trim_samples.py run CORNER [SAMPLES]   run the samples, then write (make trim-samples)
     python3 tools/trim_samples.py write CORNER           write the section from the run already made
 
-Each sample is one run of the trim_search bench (bench/trim_search.sp): at 27 C and the
-corner's supply it steps every code, picks the code nearest 0.600 V, and sweeps -20..85 C at
-that code, keeping its mismatch sample throughout. The run is
+Each sample is one run of the trim_search bench (a command, lawmote.settled): at 27 C and the
+corner's supply bench/trim_search.sp steps every code and picks the code nearest 0.600 V, and
+bench/trim_sweep.sp sweeps -20..85 C at that code on the same netlist and mismatch sample
+(pick_gap_mv shows it), from a settle transient at -20 C. The run is
 
     signoff sim signoff/lawmote.toml trim_search --corner CORNER --samples N -j 8 --at temp=27
         --out build/trim/CORNER
@@ -38,7 +39,7 @@ BENCH = "trim_search"
 DOC = Path("docs/trim.md")
 OUT = Path("build/trim")
 LIMITS = {"err27_mv": 6.0, "errt_mv": 12.0}      # the project's rows trim_err27, trim_errt
-SOURCES = ["netlist/*.sp", "bench/trim_search.sp", "layout/*.py", "lawmote/vtrim.py", CONFIG,
+SOURCES = ["netlist/*.sp", "bench/trim_search.sp", "bench/trim_sweep.sp", "lawmote/settled.py", "layout/*.py", "lawmote/vtrim.py", CONFIG,
            "build/wires/lawmote_wires.sp"]
 
 
@@ -66,9 +67,9 @@ def samples_of(corner):
     base = OUT / corner / "spec" / BENCH
     out = []
     for folder in base.glob("*_sample_*"):
-        deck = folder / "run.sp"
-        seed = mismatch.SEED.search(deck.read_text()) if deck.exists() else None
-        out.append((int(folder.name.rsplit("_", 1)[1]), mismatch.figures(folder),
+        header = folder / "header.spice"      # a command bench's folder: the sign-off's header
+        seed = mismatch.SEED.search(header.read_text()) if header.exists() else None
+        out.append((int(folder.name.rsplit("_", 1)[1]), mismatch.printed(folder, ("command.log",)),
                     int(seed[1]) if seed else None))
     return sorted(out, key=lambda s: s[0])
 
@@ -77,7 +78,7 @@ def section(corner):
     """The corner's section of docs/trim.md, and whether every asked sample gave figures."""
     state = json.loads((OUT / f"{corner}.json").read_text())
     got = samples_of(corner)
-    keys = ("code", "err27_mv", "errt_mv", "vref27_v", "ibias_min_na")
+    keys = ("code", "err27_mv", "errt_mv", "vref27_v", "pick_gap_mv", "ibias_min_na")
     good = [(n, f, s) for n, f, s in got if all(k in f for k in keys)]
     lines = [f"## {corner}: {len(good)} of {state['samples']} fixed-seed samples of the trim search",
              "",

@@ -1,0 +1,3 @@
+.subckt level VDD A
+X1 VDD A cell
+.ends level
