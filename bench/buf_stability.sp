@@ -8,12 +8,19 @@
 * VR is also loaded by the bias bank's MB gates (16 x 0.35/4 um), as in the chip.
 * Prints pm_deg, ugf_hz, dc_gain_db, itail_ua (the buffer's supply current less the
 * reference's: its tail, the mirror and the leakage) and vref_v at the operating point.
+* Run by lawmote.settled (the bench's command): the operating point starts Newton from every
+* node's voltage at the end of a settle transient of this deck (ENI rising and ENB falling
+* at 1 us).
 .include ../netlist/lawmote_ref.sp
 .include ../netlist/lawmote_buf.sp
 VDD vdd 0 {vdd}
 VDDR vddr 0 {vdd}
-RENI vdd eni 1k
-RENB enb 0 1k
+* ENI high and ENB low in DC (the analysis); in the settle transient the other way at t = 0,
+* switching at 1 us
+VENI enis 0 DC {vdd} PWL(0 0 1u 0 1.001u {vdd})
+RENI enis eni 1k
+VENB enbs 0 DC 0 PWL(0 {vdd} 1u {vdd} 1.001u 0)
+RENB enbs enb 1k
 XREF vddr 0 eni enb vgp vr lawmote_ref
 * stand-ins for the bias bank: XMF on VGP into the NMOS diode VBN (lawmote_bias XMF, XMBN)
 XMF  vbn vgp vddr vddr sg13_lv_pmos w=0.75u l=3u ng=1 m=4
@@ -30,17 +37,10 @@ RV0 vdd vtrim0 1k
 XDUT vdd 0 eni enb vbn vr vfb vref vtrim0 vtrim1 vtrim2 vtrim3 vtrim4 lawmote_buf
 VLOOP vfb vref DC 0 AC 1
 CL vref 0 2p
-* a start for the operating point on the running branch (a guess only, not a constraint), on
-* the bench's nets, lawmote_ref's labelled nets and the buffer's inner nets, which keep their
-* schematic names when extracted (values from the tt operating point)
-.nodeset v(vgp)={vdd-0.35} v(vr)=0.54 v(xref.vgn)=0.15 v(xref.xcore.vgc)=0.61 v(xref.xcore.vx)=0.075
-+ v(xref.xsu.s)={vdd} v(vref)=0.6 v(vbn)=0.23 v(xdut.g)={vdd-0.42} v(xdut.tail)=0.2 v(xdut.x1)=0.34
-+ v(xdut.x2)=0.39
-* Newton from these guesses still needs ngspice's gmin or source stepping here; at ss, -20 C
-* with the configuration's reltol of 1e-4 source stepping gave up and ngspice fell back to a
-* transient operating point. The relative tolerance of 1e-3 for this deck lets source
-* stepping finish at every corner (VREF moves by 0.05 mV at ss, pm_deg by less than 0.01 deg).
-.option itl1=500 reltol=1e-3
+* Newton's budget for the operating point, as the whole circuit's stability bench. Before the
+* settle pass, Newton from guesses on a few named nets needed gmin or source stepping here, and
+* at ss, -20 C (reltol 1e-4) the operating point came from ngspice's transient fallback
+.option itl1=1000 itl2=1000
 .control
 save v(vref) v(vfb) i(vdd) v(vbn)
 op

@@ -1,7 +1,7 @@
 * drift: VREF over temperature, DC sweep -20..85 C in 1 C steps (27 C is a point), EN high
 * Run by lawmote.settled (the bench's command): the sweep's first point, at -20 C, starts Newton
-* from every node's voltage at the end of a settle transient of this deck at -20 C (EN rising from
-* 1 to 2 us); the sweep then follows its solution upward.
+* from every node's voltage at the end of a settle transient of this deck at -20 C (EN rising at
+* 1 us); the sweep then follows its solution upward.
 * The drift extractor (lawmote.measure, the command's --post) reads drift.raw and prints
 * the box figure ppm_per_c and vref_v at 27 C. The deck prints ibias_min_na, the lowest
 * delivered bias over the sweep, so a sweep that lands in the zero-current state fails.
@@ -12,8 +12,8 @@
 * hierarchy's nets by name
 .include ../build/wires/lawmote_wires.sp
 VDD vdd 0 {vdd}
-* EN: high in DC (the analysis); in the settle transient low at t = 0, rising from 1 to 2 us
-VEN ens 0 DC {vdd} PWL(0 0 1u 0 2u {vdd})
+* EN: high in DC (the analysis); in the settle transient low at t = 0, rising at 1 us
+VEN ens 0 DC {vdd} PWL(0 0 1u 0 1.001u {vdd})
 REN ens en 1k
 RT2 vdd trim2 1k
 RT1 trim1 0 1k

@@ -1,8 +1,9 @@
-* line: VREF over VDD 1.08..1.32 V at the corner's temperature (DC sweep of the supply,
-* which starts from the corner's vdd). EN and TRIM2 are tied to the swept supply through
-* 1 kohm. Run by lawmote.settled (the bench's command): the sweep's first point starts Newton
-* from every node's voltage at the end of a settle transient of this deck (EN rising from 1 to
-* 2 us). Prints mv_per_v = (max - min of VREF)/0.24 V and ibias_min_na over the sweep.
+* line: VREF over VDD 1.08..1.32 V at the corner's temperature (DC sweep of the supply from
+* 1.08 V up, whatever the corner's vdd). EN and TRIM2 are tied to the swept supply through
+* 1 kohm. Run by lawmote.settled (the bench's command): the sweep's first point, at 1.08 V,
+* starts Newton from every node's voltage at the end of a settle transient of this deck at
+* 1.08 V (EN rising at 1 us). Prints mv_per_v = (max - min of VREF)/0.24 V and
+* ibias_min_na over the sweep.
 .include ../netlist/lawmote_ref.sp
 .include ../netlist/lawmote_open.sp
 .include ../netlist/lawmote.sp
@@ -10,11 +11,10 @@
 * hierarchy's nets by name
 .include ../build/wires/lawmote_wires.sp
 VDD vdd 0 {vdd}
-* EN: in the settle transient a pulse, low at t = 0, rising from 1 to 2 us; in the analysis the pulse's
-* DC value (0 V) in series with a copy of the swept supply (EEN, gain 0 in the settle pass,
-* set to 1 by the analysis's control), so that EN follows VDD as a tied pin does
-VEN ens pe PWL(0 0 1u 0 2u {vdd})
-EEN pe 0 vdd 0 0
+* EN follows the supply as a tied pin does: VDD times a control that is 1 in DC (the sweep)
+* and, in the settle transient, 0 at t = 0 rising to 1 at 1 us
+VENC enc 0 DC 1 PWL(0 0 1u 0 1.001u 1)
+EEN ens 0 vol='v(vdd)*v(enc)'
 REN ens en 1k
 RT2 vdd trim2 1k
 RT1 trim1 0 1k
@@ -35,7 +35,6 @@ VIB ibias 0 0.5
 * transient fallback (the post script's log check fails the run otherwise)
 .option itl1=1000 itl2=1000
 .control
-alter een gain = 1
 save v(vref) i(vib)
 dc VDD 1.08 1.32 0.01
 let mv_per_v = (vecmax(v(vref)) - vecmin(v(vref)))/0.24*1e3

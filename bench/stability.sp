@@ -4,15 +4,15 @@
 * top cell's wire: T = -v(vref)/v(vfb).
 * Prints pm_deg (180 + phase of T where |T| = 1), ugf_hz, dc_gain_db, ibias_na and ibias_min_na.
 * Run by lawmote.settled (the bench's command): the operating point starts Newton from every
-* node's voltage at the end of a settle transient of this same deck (EN rising from 1 to 2 us).
+* node's voltage at the end of a settle transient of this same deck (EN rising at 1 us).
 .include ../netlist/lawmote_ref.sp
 .include ../netlist/lawmote_open.sp
 * the wiring between the blocks, from the assembled top's extraction (make wires), on the
 * hierarchy's nets by name
 .include ../build/wires/lawmote_wires.sp
 VDD vdd 0 {vdd}
-* EN: high in DC (the analysis); in the settle transient low at t = 0, rising from 1 to 2 us
-VEN ens 0 DC {vdd} PWL(0 0 1u 0 2u {vdd})
+* EN: high in DC (the analysis); in the settle transient low at t = 0, rising at 1 us
+VEN ens 0 DC {vdd} PWL(0 0 1u 0 1.001u {vdd})
 REN ens en 1k
 RT2 vdd trim2 1k
 RT1 trim1 0 1k

@@ -27,7 +27,10 @@ VIB ibias 0 0.5
 .options method=gear reltol=1e-4
 .control
 save v(vref) i(vib)
-tran 10n 130u
+* uic: the run starts from every node at 0 V, which is the circuit's state with the supply at
+* 0 V; the operating point of that dead circuit (no device conducts) was out of Newton's reach
+* at ss, -20 C once the VREF trim's trees were in, and came from ngspice's transient fallback
+tran 10n 130u uic
 meas tran vref_v avg v(vref) from=128u to=130u
 meas tran ib avg i(vib) from=128u to=130u
 let ibias_na = ib*1e9

@@ -4,7 +4,7 @@
 * netlist below is the first deck's device for device (only the sources differ), so the sign-off's
 * mismatch sample is the same part: pick_gap_mv, |VREF at 27 C here - the scan's VREF at the
 * code|, shows it. The sweep's first point, at -20 C, starts Newton from every node's voltage at
-* the end of a settle transient of this deck at -20 C (EN rising from 1 to 2 us).
+* the end of a settle transient of this deck at -20 C (EN rising at 1 us).
 * Prints err27_mv (|VREF - 0.600 V| at 27 C), errt_mv (the largest |VREF - 0.600 V| over the
 * sweep), vref27_v, pick_gap_mv, ppm_per_c (the box drift at the picked code, as the drift
 * bench's extractor computes it) and ibias_min_na over the sweep (the core runs at every
@@ -16,8 +16,8 @@
 * hierarchy's nets by name
 .include ../build/wires/lawmote_wires.sp
 VDD vdd 0 {vdd}
-* EN: high in DC (the sweep); in the settle transient low at t = 0, rising from 1 to 2 us
-VEN en_s 0 DC {vdd} PWL(0 0 1u 0 2u {vdd})
+* EN: high in DC (the sweep); in the settle transient low at t = 0, rising at 1 us
+VEN en_s 0 DC {vdd} PWL(0 0 1u 0 1.001u {vdd})
 REN en_s en 1k
 RT2 vdd trim2 1k
 RT1 trim1 0 1k

@@ -3,7 +3,7 @@
 * (make vtrim-tempco; the parameter code is given to each run as .param code). Run by
 * lawmote.settled (the bench's command): the sweep's first point, at -20 C, starts Newton from
 * every node's voltage at the end of a settle transient of this deck at -20 C at that code (EN
-* rising from 1 to 2 us). The circuit is bench/trim_sweep.sp's without the search's pick.
+* rising at 1 us). The circuit is bench/trim_sweep.sp's without the search's pick.
 * Prints ppm_per_c (the box drift, as the drift bench's extractor computes it: (max - min of
 * VREF)/(VREF at 27 C x 105 C)), vref27_v and ibias_min_na over the sweep.
 .include ../netlist/lawmote_ref.sp
@@ -13,8 +13,8 @@
 * hierarchy's nets by name
 .include ../build/wires/lawmote_wires.sp
 VDD vdd 0 {vdd}
-* EN: high in DC (the sweep); in the settle transient low at t = 0, rising from 1 to 2 us
-VEN en_s 0 DC {vdd} PWL(0 0 1u 0 2u {vdd})
+* EN: high in DC (the sweep); in the settle transient low at t = 0, rising at 1 us
+VEN en_s 0 DC {vdd} PWL(0 0 1u 0 1.001u {vdd})
 REN en_s en 1k
 RT2 vdd trim2 1k
 RT1 trim1 0 1k

@@ -576,8 +576,8 @@ def circuit_parts(root):
 .include {root / 'netlist' / 'lawmote.sp'}
 .include {root / 'build' / 'wires' / 'lawmote_wires.sp'}
 VDD vdd 0 {{vdd}}
-* EN: high in DC (the sweep); in the settle transient low at t = 0, rising from 1 to 2 us
-VEN ens 0 DC {{vdd}} PWL(0 0 1u 0 2u {{vdd}})
+* EN: high in DC (the sweep); in the settle transient low at t = 0, rising at 1 us
+VEN ens 0 DC {{vdd}} PWL(0 0 1u 0 1.001u {{vdd}})
 REN ens en 1k
 RT2 vdd trim2 1k
 RT1 trim1 0 1k

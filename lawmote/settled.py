@@ -8,7 +8,8 @@ point may be short of settled. What converges is Newton started from every node'
 a settled transient.
 
 How. A deck here is a plain ngspice deck whose own control block is the DC or AC analysis.
-Its EN source is `DC {vdd}` with a PWL that is 0 V at t = 0 and rises from 1 to 2 us, so that
+Its EN source is `DC {vdd}` with a PWL that is 0 V at t = 0 and rises at 1 us (a 1 ns edge, as
+the settle bench's), so that
   1. settle: the deck with its control replaced by a transient (`tran` to SETTLE_US) starts
      from the disabled state (which converges), enables the circuit, and stops; ngspice's
      `wrnodev` then writes every node's voltage;
@@ -22,11 +23,15 @@ prints are the bench's. Each log is checked as the decks' post scripts check the
 (lawmote.measure: no transient fallback, no guess on a missing node), and --post runs a
 measurement on what the analysis wrote (a command bench has no post script of its own).
 
+--settle-temp and --settle-alter put the settle pass where the analysis starts (a sweep's first
+temperature or supply), so that the guesses are that point's.
+
 With --first DECK0, a plain deck runs before both passes (the trim search: a transient that
 picks a code); each figure named by --carry is passed on to the later passes as a .param.
 
     python -m lawmote.settled bench/stability.sp
     python -m lawmote.settled bench/drift.sp --settle-temp -20
+    python -m lawmote.settled bench/line.sp --settle-alter "vdd dc=1.08"
     python -m lawmote.settled bench/trim_sweep.sp --settle-temp -20 --first bench/trim_search.sp --carry code
 """
 
@@ -41,8 +46,9 @@ from pathlib import Path
 
 from lawmote import measure
 
-SETTLE_US = 10.0          # EN rises from 1 to 2 us; the slowest corner settles within about 2.5 us of that
-SETTLE_STEP_NS = 10.0         # with EN rising over 1 us; 20 ns with a 0.1 us rise met "timestep too small" at tt
+SETTLE_US = 10.0          # EN rises at 1 us; the slowest corner settles within about 2.5 us of that
+SETTLE_STEP_NS = 2.0      # the settle bench's step, with EN's 1 ns edge as there: 10 ns with EN
+                          # rising over 1 us met "timestep too small" on node en at tt and ff
 
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
 SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
@@ -113,9 +119,12 @@ def compose(title, header, netlist, circuit, control, params=(), includes=()):
     return "\n".join(out)
 
 
-def settle_control(us=SETTLE_US, step_ns=SETTLE_STEP_NS):
+def settle_control(us=SETTLE_US, step_ns=SETTLE_STEP_NS, alters=()):
+    """The settle pass's control: each `alter` first (a source set to the analysis's start),
+    then the transient, stopped at its end, and wrnodev."""
     return [".control",
             "save v(vdd)",
+            *[f"alter {a}" for a in alters],
             f"stop when time={us:g}u",
             f"tran {step_ns:g}n {us:g}u",
             "wrnodev settled.ic",
@@ -179,24 +188,27 @@ def figures(log_text):
 
 
 def two_pass(title, header, netlist, circuit, control, folder, name="analysis",
-             settle_temp=None, params=(), settle_us=SETTLE_US):
+             settle_temp=None, params=(), settle_us=SETTLE_US, alters=()):
     """The settle pass, then the analysis pass with every node's settled voltage as a guess;
     the analysis's log."""
     folder = Path(folder)
     (folder / "settled.ic").unlink(missing_ok=True)
     run_ngspice(compose(title, header_at(header, folder, settle_temp), netlist, circuit,
-                        settle_control(settle_us), params), folder, "settle")
+                        settle_control(settle_us, alters=alters), params), folder, "settle")
     if not (folder / "settled.ic").is_file():
         raise SettleError(f"{folder}/settle.log: the settle pass wrote no settled.ic")
     count = nodesets(folder / "settled.ic", folder / "settled.ns")
     at = "the corner's temperature" if settle_temp is None else f"{settle_temp:g} C"
-    print(f"* lawmote.settled: settle pass, EN up from 1 to 2 us, transient to {settle_us:g} us at {at}; "
+    if alters:
+        at += ", " + ", ".join(alters)
+    print(f"* lawmote.settled: settle pass, EN up at 1 us, transient to {settle_us:g} us at {at}; "
           f"{count} node guesses in settled.ns", flush=True)
     return run_ngspice(compose(title, header, netlist, circuit, control, params,
                                [folder / "settled.ns"]), folder, name)
 
 
-def bench(deck, folder, settle_temp=None, first=None, carry=(), settle_us=SETTLE_US, post=None):
+def bench(deck, folder, settle_temp=None, first=None, carry=(), settle_us=SETTLE_US, post=None,
+          alters=()):
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         raise SettleError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set (run through signoff)")
@@ -214,7 +226,7 @@ def bench(deck, folder, settle_temp=None, first=None, carry=(), settle_us=SETTLE
             params.append((name, found[name.lower()]))
     title, circuit, control = split_deck(deck, cells)
     log = two_pass(title, header, netlist, circuit, control, folder, "analysis", settle_temp,
-                   params, settle_us)
+                   params, settle_us, alters)
     sys.stdout.write(log)
     if post:
         sys.stdout.flush()
@@ -236,12 +248,15 @@ def main(argv=None):
     p.add_argument("--carry", action="append", default=[],
                    help="a figure the first deck prints, passed on as a .param")
     p.add_argument("--post", help="a measurement run after the analysis ($SIGNOFF_DIR: the run folder)")
+    p.add_argument("--settle-alter", action="append", default=[],
+                   help="an ngspice alter for the settle pass (the analysis's start), e.g. 'vdd dc=1.08'")
     args = p.parse_args(argv)
     if not args.dir:
         print("lawmote.settled: no run folder: set SIGNOFF_DIR or give --dir", file=sys.stderr)
         return 2
     try:
-        bench(args.deck, args.dir, args.settle_temp, args.first, args.carry, args.settle_us, args.post)
+        bench(args.deck, args.dir, args.settle_temp, args.first, args.carry, args.settle_us, args.post,
+              args.settle_alter)
     except (SettleError, OSError, ValueError) as e:
         print(f"lawmote.settled: {e}", file=sys.stderr)
         return 1

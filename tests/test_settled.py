@@ -94,7 +94,7 @@ def test_two_passes_on_a_small_circuit_reach_the_same_point(tmp_path):
     """A resistive divider behind a switch driven like the benches' EN: the settle transient's
     last voltages are the analysis's operating point."""
     (tmp_path / "cells.spice").write_text("* no cells\n")
-    circuit = ["VDD vdd 0 {vdd}", "VEN ens 0 DC {vdd} PWL(0 0 1u 0 2u {vdd})", "REN ens en 1k",
+    circuit = ["VDD vdd 0 {vdd}", "VEN ens 0 DC {vdd} PWL(0 0 1u 0 1.001u {vdd})", "REN ens en 1k",
                "C1 en 0 1p", "R1 vdd mid 1meg", "R2 mid 0 1meg", "C2 mid 0 1p"]
     control = [".control", "op", "let mid_v = v(mid)", "let en_v = v(en)", "print mid_v en_v", ".endc"]
     log = settled.two_pass("* two passes", HERE / "header.spice", tmp_path / "cells.spice", circuit, control,

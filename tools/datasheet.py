@@ -7,11 +7,15 @@ Reads (paths relative to the checkout, or to --root):
 - each sign-off run of RUNS: CONFIG (with its includes) and build/signoff/NAME/, that is
   spec/values.csv (row, where, value, unit, netlist), report.json (the run's verdict of each
   row and the hashes of the files it read) and the benches' folders spec/BENCH/WHERE/ (the
-  "name = number" lines of run.log and post.log, drift.raw, settle.raw, the trim bench's
-  per-code measures, the model bench's model.json at every corner);
+  "name = number" lines of run.log and post.log, or of command.log for a command bench,
+  drift.raw, settle.raw, the trim bench's per-code measures, the model bench's model.json at
+  every corner, the vtrim bench's `print vr` table of VREF at every VREF trim code, and the
+  trim_search bench's trim_sweep.raw at the picked code with its fixed-seed samples at tt);
 - build/model/CORNER.json from `make model CORNER=tt`;
 - the mismatch samples of `make mismatch` (build/mismatch/CORNER/, CORNER.json), else the
   sign-off run's own mismatch samples;
+- the trim search's samples at ss and ff of `make trim-samples` (build/trim/CORNER/, CORNER.json)
+  when it has been run (the datasheet says so when it has not);
 - signoff/pending; docs/lawmote_layout.png (made by `make layout-png`) is linked, not read.
 
 Writes docs/datasheet.md, the plots docs/datasheet_*.png and the text between
@@ -53,6 +57,9 @@ RUNS = (("signoff/lawmote.toml", "build/signoff/lawmote"),
 MODEL_FILE = "build/model/{corner}.json"
 MODEL_CORNER = "tt"
 MISMATCH = "build/mismatch"
+TRIM = "build/trim"
+TRIM_CODES, TRIM_MID = 32, 15     # lawmote/vtrim.py: 2**BITS codes, MID_CODE the untrimmed VREF
+TRIM_TARGET_V, T_TRIM = 0.600, 27.0   # the trim search's aim and temperature (bench/trim_search.sp)
 PENDING = "signoff/pending"
 LAYOUT_PNG = "docs/lawmote_layout.png"
 DOC = "docs/datasheet.md"
@@ -60,7 +67,8 @@ README = "README.md"
 BEGIN, END = "<!-- results:begin -->", "<!-- results:end -->"
 PNG = {"vref": "docs/datasheet_vref_temp.png", "enable": "docs/datasheet_enable.png",
        "mismatch": "docs/datasheet_mismatch.png", "pm": "docs/datasheet_phase_margin.png",
-       "trim": "docs/datasheet_ibias_trim.png"}
+       "trim": "docs/datasheet_ibias_trim.png", "vtrim": "docs/datasheet_vref_trim_codes.png",
+       "trim_temp": "docs/datasheet_vref_trimmed_temp.png", "trim_samples": "docs/datasheet_trim_error.png"}
 COLOURS = {"tt": "tab:green", "ss": "tab:blue", "ff": "tab:red"}
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -302,8 +310,12 @@ class Run:
             if row["name"] not in self.verdicts:
                 raise DatasheetError(f"{self.folder / 'report.json'}: no verdict for row {row['name']}")
             kind = source(self.config, bench_of(row), row["figure"].split(".", 1)[-1])
-            out.append({"name": row["name"], "row": row, "values": got,
-                        "typ": typical(got, corner, temp), "worst": worst(row, got, self.corners),
+            # a row that every fixed-seed sample must hold has one figure a sample and none for
+            # the part at tt, 27 °C; a statistic over the samples (vref_sigma) is its figure there
+            each = bool(row.get("samples")) and row.get("statistic", "worst") == "worst"
+            out.append({"name": row["name"], "row": row, "values": got, "each_sample": each,
+                        "typ": None if each else typical(got, corner, temp),
+                        "worst": worst(row, got, self.corners),
                         "source": kind, "label": source_label(self.config, kind), "run": self.name,
                         "status": self.verdicts[row["name"]],
                         "note": " (stretch)" if row.get("stretch") else "" if row["locked"] else " (project row)"})
@@ -316,12 +328,14 @@ class Run:
         return folder
 
     def figures(self, bench, where, names):
-        """The named figures that a run printed ("name = number" in run.log, then post.log)."""
+        """The named figures that a run printed ("name = number" in run.log, then post.log; in
+        command.log for a command bench)."""
         folder = self.bench_dir(bench, where)
-        found = printed(folder)
+        logs = logs_of(self.config, bench)
+        found = printed(folder, logs=logs)
         missing = [n for n in names if n not in found]
         if missing:
-            raise DatasheetError(f"{folder.relative_to(self.root)}: run.log and post.log print no "
+            raise DatasheetError(f"{folder.relative_to(self.root)}: {' and '.join(logs)} print no "
                                  f"{', '.join(missing)}")
         return {n: found[n] for n in names}
 
@@ -332,9 +346,17 @@ class Run:
         return got
 
 
-def printed(folder, pattern=FIGURE):
+def logs_of(config, bench):
+    """The logs in which a run of the bench prints its figures: a deck's run.log and its post
+    script's post.log; a command bench's command.log (the sign-off keeps its output there)."""
+    if bench not in config["benches"]:
+        raise DatasheetError(f"{config['path']}: no [[bench]] named {bench!r}")
+    return ("command.log",) if "command" in config["benches"][bench] else ("run.log", "post.log")
+
+
+def printed(folder, pattern=FIGURE, logs=("run.log", "post.log")):
     from lawmote.measure import printed as read   # the one reader of a run's printed figures
-    return read(folder, pattern=pattern)
+    return read(folder, logs=logs, pattern=pattern)
 
 
 def need(data, key, where, kind=None, prefix=""):
@@ -378,11 +400,15 @@ def results_table(entries):
     out = ["| row | limit | tt, 27 °C | worst (where) | source | run | status |",
            "|---|---|---|---|---|---|---|"]
     for e in entries:
-        typ = num(e["typ"]) if e["typ"] is not None else "–¹"
+        typ = num(e["typ"]) if e["typ"] is not None else "–²" if e.get("each_sample") else "–¹"
         where, value = e["worst"]
         out.append(f"| {e['name']}{e['note']} | {limit_text(e['row'])} | {typ} | {num(value)} ({where}) | "
                    f"{e['label']} | {e['run']} | {e['status']} |")
     out += ["", "¹ the row is not run at tt, 27 °C (its conditions are in its configuration)."]
+    counts = sorted({e["row"]["samples"] for e in entries if e.get("each_sample")})
+    if counts:
+        out.append(f"² every one of the row's {' or '.join(map(str, counts))} fixed-seed mismatch samples must "
+                   f"hold it: one figure a sample, the worst beside it.")
     return "\n".join(out)
 
 
@@ -586,13 +612,265 @@ def stats(values):
     return mean, sigma
 
 
+# ---------------------------------------------------------------- the VREF trim
+
+def at_folder(run, bench, corner, temp):
+    """The run folder's name of bench at a corner and temperature (spec/BENCH/CORNER_temp_T):
+    the sign-off writes the temperature as the configuration gives it (27) or as a number (27.0)."""
+    names = list(dict.fromkeys([f"{corner}_temp_{temp:g}", f"{corner}_temp_{float(temp)}"]))
+    found = [n for n in names if (run.spec / bench / n).is_dir()]
+    if len(found) > 1:
+        raise DatasheetError(f"{(run.spec / bench).relative_to(run.root)}: both {' and '.join(found)}: "
+                             f"which is the run's?")
+    if not found:
+        raise DatasheetError(f"{(run.spec / bench / names[0]).relative_to(run.root)}: no such run folder"
+                             + (f" (nor {names[1]})" if len(names) > 1 else ""))
+    return found[0]
+
+
+def printed_vector(path, name, n, root=None):
+    """The n values (index 0..n-1) of the vector that the ngspice control line `print NAME` lists:
+    a table under a header "Index  [scale]  NAME", repeated on each page, tab-separated, with blank
+    cells past the vector's end when the plot's scale is longer. Raises naming the file when an
+    index is missing, given twice with two values, or not a number."""
+    path = Path(path)
+    shown = path.relative_to(root) if root else path
+    if not path.is_file():
+        raise DatasheetError(f"{shown}: no such file")
+    column, found = None, {}
+    for line in path.read_text(errors="replace").splitlines():
+        head = line.split()
+        if head and head[0] == "Index":
+            column = head.index(name) if name in head else None
+            continue
+        cells = line.rstrip("\n").split("\t")
+        if column is None or not cells[0].strip().isdigit():
+            continue
+        k = int(cells[0])
+        if k >= n:
+            continue
+        text = cells[column].strip() if column < len(cells) else ""
+        try:
+            value = float(text)
+        except ValueError:
+            raise DatasheetError(f"{shown}: `print {name}` gives {text!r} at index {k}, not a number") from None
+        if not math.isfinite(value):
+            raise DatasheetError(f"{shown}: `print {name}` gives {text!r} at index {k}, not finite")
+        if k in found and found[k] != value:
+            raise DatasheetError(f"{shown}: `print {name}` gives index {k} twice, {found[k]} and {value}")
+        found[k] = value
+    missing = [k for k in range(n) if k not in found]
+    if missing:
+        raise DatasheetError(f"{shown}: `print {name}` lists no {name}[{missing[0]}]"
+                             + (f" (and {len(missing) - 1} more of 0..{n - 1})" if len(missing) > 1 else ""))
+    return [found[k] for k in range(n)]
+
+
+def same(a, b, tol):
+    return math.isclose(a, b, rel_tol=1e-6, abs_tol=tol)
+
+
+def rows_agree(run, bench, corner, temp, figures, where):
+    """The run's table (values.csv) against the figures read from a run folder: each row of the
+    bench that is run at every corner (no samples) must give the same value there, so that the
+    section and the table of results come from one run."""
+    for row in run.config["rows"]:
+        if bench_of(row) != bench or row.get("samples") or corner not in row.get("corners", [corner]):
+            continue
+        figure = row["figure"].split(".", 1)[1]
+        if figure not in figures:
+            continue
+        got = typical(run.values_at(row["name"]), corner, temp)
+        if got is None:
+            raise DatasheetError(f"{run.folder / 'spec/values.csv'}: no figure for row {row['name']} at "
+                                 f"{corner} temp={temp:g}")
+        if not math.isclose(got, figures[figure], rel_tol=1e-5, abs_tol=1e-9):
+            raise DatasheetError(f"{where}: {figure} = {figures[figure]:.7g}, but values.csv gives row "
+                                 f"{row['name']} = {got:.7g} at {corner}: the folder is not the run's")
+
+
+VTRIM_FIGURES = ("step_min_mv", "step_max_mv", "vref_code0_v", "vref_mid_v", "vref_code31_v",
+                 "range_down_mv", "range_up_mv", "ibias_min_na")
+TRIM_FIGURES = ("code", "search_err_mv", "vref_pick_v", "vref27_v", "err27_mv", "errt_mv", "pick_gap_mv",
+                "ppm_per_c", "ibias_min_na")
+SAMPLE_FIGURES = ("code", "vref27_v", "err27_mv", "errt_mv", "ppm_per_c")
+
+
+def trim_temp(run, bench):
+    temps = temps_of(run, bench)
+    if len(temps) != 1:
+        raise DatasheetError(f"{run.config['path']}: the rows of bench {bench} are run at {temps}, not at "
+                             f"one trim temperature")
+    return temps[0]
+
+
+def vtrim_data(run, codes=TRIM_CODES, mid=TRIM_MID):
+    """{corner: {figures..., "vr": [VREF at codes 0..31, V], "folder": ...}} from the vtrim bench
+    at its one temperature: the figures it prints and its `print vr` table, checked one against
+    the other, and against the run's table."""
+    temp = trim_temp(run, "vtrim")
+    out = {}
+    for c in run.corners:
+        where = at_folder(run, "vtrim", c["name"], temp)
+        folder = run.bench_dir("vtrim", where)
+        rel = folder.relative_to(run.root)
+        f = run.figures("vtrim", where, VTRIM_FIGURES)
+        vr = printed_vector(folder / "run.log", "vr", codes, run.root)
+        steps = [(b - a) * 1e3 for a, b in zip(vr, vr[1:])]
+        for name, value, tol in (("vref_code0_v", vr[0], 1e-7), ("vref_mid_v", vr[mid], 1e-7),
+                                 ("vref_code31_v", vr[-1], 1e-7), ("step_min_mv", min(steps), 1e-4),
+                                 ("step_max_mv", max(steps), 1e-4),
+                                 ("range_down_mv", (vr[mid] - vr[0]) * 1e3, 1e-4),
+                                 ("range_up_mv", (vr[-1] - vr[mid]) * 1e3, 1e-4)):
+            if not same(value, f[name], tol):
+                raise DatasheetError(f"{rel}/run.log: {name} = {f[name]:.7g}, but `print vr` gives "
+                                     f"{value:.7g}")
+        rows_agree(run, "vtrim", c["name"], temp, f, rel)
+        out[c["name"]] = dict(f, vr=vr, steps=steps, folder=rel, temp=temp)
+    return out
+
+
+def sweep_of(folder, root, figures):
+    """(temperatures, VREF) of trim_sweep.raw in a trim_search folder, checked against the figures
+    the sweep printed (vref27_v, errt_mv)."""
+    from lawmote import raw
+    path = folder / "trim_sweep.raw"
+    try:
+        d = raw.read(path, ["v(vref)"])
+    except raw.RawFileError as err:
+        raise DatasheetError(str(err).replace(str(root) + "/", "")) from None
+    t, v = [float(x) for x in d["axis"]], [float(x) for x in d["v(vref)"]]
+    rel = path.relative_to(root)
+    at = min(range(len(t)), key=lambda k: abs(t[k] - T_TRIM))
+    if abs(t[at] - T_TRIM) > 1e-6:
+        raise DatasheetError(f"{rel}: the sweep has no point at {T_TRIM:g} °C")
+    for name, value, tol in (("vref27_v", v[at], 1e-7),
+                             ("errt_mv", max(abs(x - TRIM_TARGET_V) for x in v) * 1e3, 1e-4)):
+        if not same(value, figures[name], tol):
+            raise DatasheetError(f"{rel}: gives {name} {value:.7g}, the run printed {figures[name]:.7g}")
+    return t, v
+
+
+def trim_search_data(run):
+    """{corner: {figures..., "sweep": (temperatures, VREF)}} of the trim_search bench at each
+    corner: the picked code and what it leaves (command.log) and the sweep at that code."""
+    temp = trim_temp(run, "trim_search")
+    out = {}
+    for c in run.corners:
+        where = at_folder(run, "trim_search", c["name"], temp)
+        folder = run.bench_dir("trim_search", where)
+        f = run.figures("trim_search", where, TRIM_FIGURES)
+        code_of(f["code"], folder.relative_to(run.root))
+        rows_agree(run, "trim_search", c["name"], temp, f, folder.relative_to(run.root))
+        out[c["name"]] = dict(f, sweep=sweep_of(folder, run.root, f), folder=folder.relative_to(run.root),
+                              where=where, temp=temp)
+    return out
+
+
+def code_of(value, where, codes=TRIM_CODES):
+    if value != int(value) or not 0 <= value < codes:
+        raise DatasheetError(f"{where}: code = {value:g} is not one of the codes 0..{codes - 1}")
+    return int(value)
+
+
+def sample_folders(base):
+    """The *_sample_N folders under base, by N."""
+    def number(p):
+        tail = p.name.rsplit("_", 1)[1]
+        return int(tail) if tail.isdigit() else math.inf
+    return sorted(base.glob("*_sample_*"), key=number)
+
+
+def trim_sample_figures(folders, root, logs):
+    """[{figure: value}] of each sample folder: SAMPLE_FIGURES, each one required."""
+    out = []
+    for folder in folders:
+        got = printed(folder, logs=logs)
+        missing = [k for k in SAMPLE_FIGURES if k not in got]
+        if missing:
+            raise DatasheetError(f"{folder.relative_to(root)}: {' and '.join(logs)} print no "
+                                 f"{', '.join(missing)}")
+        code_of(got["code"], folder.relative_to(root))
+        out.append({k: got[k] for k in SAMPLE_FIGURES})
+    return out
+
+
+def trim_samples(root, run, search):
+    """{corner: (figures of each sample, text naming the run) or None when not run here}: at tt the
+    sign-off run's own fixed-seed samples of trim_search (as many as its rows ask for), at ss and
+    ff the record of `make trim-samples CORNER=...` (build/trim/CORNER.json and its folders)."""
+    root = Path(root)
+    logs = logs_of(run.config, "trim_search")
+    asked = {r.get("samples") for r in run.config["rows"] if bench_of(r) == "trim_search" and r.get("samples")}
+    if len(asked) != 1:
+        raise DatasheetError(f"{run.config['path']}: the trim_search rows over samples ask for "
+                             f"{sorted(asked) or 'no'} samples, not one number")
+    asked, nominal = asked.pop(), run.nominal()[0]
+    base = run.spec / "trim_search"
+    prefix = search[nominal]["where"] + "_sample_"
+    folders = [f for f in sample_folders(base) if f.name.startswith(prefix)] if base.is_dir() else []
+    if len(folders) != asked:
+        raise DatasheetError(f"{base.relative_to(root)}: {len(folders)} folders {prefix}N, the rows ask "
+                             f"for {asked} samples")
+    out = {nominal: (trim_sample_figures(folders, root, logs),
+                     f"the {asked} fixed-seed samples of {run.text()}, {circuit_text(run.config)}")}
+    for corner in (c["name"] for c in run.corners if c["name"] != nominal):
+        state_rel = Path(TRIM) / f"{corner}.json"
+        base = root / TRIM / corner / "spec" / "trim_search"
+        folders = sample_folders(base) if base.is_dir() else []
+        if not (root / state_rel).is_file():
+            if folders:
+                raise DatasheetError(f"{state_rel}: no such file, but {base.relative_to(root)} holds "
+                                     f"{len(folders)} samples: which run made them?")
+            out[corner] = None     # not run here: the datasheet says so
+            continue
+        state = read_json(state_rel, root)
+        n = need(state, "samples", state_rel, "number")
+        for key in ("command", "date", "commit", "before", "after"):
+            need(state, key, state_rel)
+        if len(folders) != n:
+            raise DatasheetError(f"{base.relative_to(root)}: {len(folders)} sample folders, {state_rel} "
+                                 f"records a run of {n:g}")
+        text = (f"`make trim-samples CORNER={corner}` (`{state['command']}`) of {state['date']}, on the "
+                f"checkout at commit {state['commit']}"
+                + (f" with uncommitted changes to {', '.join(state['changed'])}" if state.get("changed") else "")
+                + ("" if state["after"] == state["before"] else
+                   " (the sources changed during the run)")
+                + f", {circuit_text(run.config)}")
+        out[corner] = (trim_sample_figures(folders, root, logs), text)
+    return out
+
+
+def model_trim(model, rel, codes=TRIM_CODES):
+    """The model file's trim record (lawmote/model.py report()), checked field by field."""
+    trim = need(model, "trim", rel)
+    for key in ("code", "target_v", "err27_mv", "errt_mv"):
+        need(trim, key, rel, "number", "trim.")
+    code_of(trim["code"], f"{rel}: field 'trim.code'", codes)
+    n = len(need(model, "temp_c", rel, "numbers"))
+    if len(need(trim, "vref_code_v", rel, "numbers", "trim.")) != n:
+        raise DatasheetError(f"{rel}: field 'trim.vref_code_v' has {len(trim['vref_code_v'])} values, "
+                             f"temp_c has {n}")
+    if len(need(trim, "vref_27_by_code_v", rel, "numbers", "trim.")) != codes:
+        raise DatasheetError(f"{rel}: field 'trim.vref_27_by_code_v' has {len(trim['vref_27_by_code_v'])} "
+                             f"values, not one at each of the {codes} codes")
+    change = need(trim, "change_sigma_mv", rel)
+    if not isinstance(change, dict) or not change:
+        raise DatasheetError(f"{rel}: field 'trim.change_sigma_mv' is not a non-empty table")
+    for key in change:
+        need(change, key, rel, "number", "trim.change_sigma_mv.")
+    for key in ("threshold_error_uv", "threshold_error_trim_uv", "static_uv", "static_trim_uv"):
+        need(model["wake"], key, rel, "number", "wake.")
+    return trim
+
+
 # ---------------------------------------------------------------- the plots
 
-def _figure(rows=1, height=5.0):
+def _figure(rows=1, height=5.0, sharex=True):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    fig, axes = plt.subplots(rows, 1, figsize=(7.5, height), sharex=rows > 1, squeeze=False)
+    fig, axes = plt.subplots(rows, 1, figsize=(7.5, height), sharex=sharex and rows > 1, squeeze=False)
     return plt, fig, [a for a in axes[:, 0]]
 
 
@@ -692,6 +970,88 @@ def plot_trim(codes, labels, footer):
     return _png(plt, fig, footer)
 
 
+def plot_vtrim(vtrim, search, model, limits, labels, footer):
+    """Top: VREF at each trim code at 27 °C per corner, the picked code marked, the model at tt
+    dashed, the 0.600 V target and the mid code dotted; bottom: each step with the rows' limits."""
+    plt, fig, (top, bottom) = _figure(2, 5.5)
+    codes = list(range(TRIM_CODES))
+    for corner, v in vtrim.items():
+        colour = COLOURS.get(corner)
+        top.plot(codes, [x * 1e3 for x in v["vr"]], "o-", color=colour, ms=3, lw=1.2, label=labels[corner])
+        k = int(search[corner]["code"])
+        top.plot([k], [v["vr"][k] * 1e3], "*", color=colour, ms=11, mec="k", mew=0.5)
+        bottom.plot(codes[1:], v["steps"], "o-", color=colour, ms=3, lw=1.0, label=corner)
+    if model:
+        code, vdd, by_code = model
+        top.plot(codes, [x * 1e3 for x in by_code], color=COLOURS.get(MODEL_CORNER), ls="--", lw=1.0,
+                 label=f"{MODEL_CORNER} model ({vdd:g} V)")
+    top.axhline(TRIM_TARGET_V * 1e3, color="0.3", ls=":", lw=1)
+    top.axvline(TRIM_MID, color="0.5", ls=":", lw=1)
+    top.text(TRIM_MID + 0.3, top.get_ylim()[0] + 3, f"mid code {TRIM_MID} (untrimmed)", fontsize=7, color="0.3")
+    top.set_ylabel("VREF at 27 °C (mV); ★ picked code")
+    top.legend(fontsize=7)
+    top.grid(alpha=0.3)
+    for name, y in limits.items():
+        bottom.axhline(y, color="0.4", ls=":", lw=1)
+        bottom.text(0.2, y + 0.15, name, fontsize=7, color="0.3")
+    bottom.set_ylabel("step from code − 1 (mV)")
+    bottom.set_xlabel("VREF trim code (VTRIM4..VTRIM0)")
+    bottom.legend(fontsize=7, ncol=3)
+    bottom.grid(alpha=0.3)
+    return _png(plt, fig, footer)
+
+
+def plot_trim_temp(search, model, limit_mv, labels, footer):
+    """VREF over temperature at the code each corner's search picked at 27 °C, the model at its own
+    code dashed, with the 0.600 V target and the row trim_errt's band."""
+    plt, fig, (ax,) = _figure(1, 5.0)
+    for corner, s in search.items():
+        t, v = s["sweep"]
+        ax.plot(t, [x * 1e3 for x in v], color=COLOURS.get(corner), lw=1.6,
+                label=f"{labels[corner]}, code {int(s['code'])}, {s['ppm_per_c']:.0f} ppm/°C")
+    if model:
+        temps, vref, code = model
+        ax.plot(temps, [x * 1e3 for x in vref], "o--", color=COLOURS.get(MODEL_CORNER), ms=3, lw=1.0,
+                label=f"{MODEL_CORNER} model, its own code {code}")
+    ax.axhline(TRIM_TARGET_V * 1e3, color="0.3", ls=":", lw=1)
+    for y in (-limit_mv, limit_mv):
+        ax.axhline(TRIM_TARGET_V * 1e3 + y, color="0.5", ls="--", lw=0.8)
+    ax.text(-19, TRIM_TARGET_V * 1e3 + limit_mv + 0.3, f"600 mV ± {limit_mv:g} mV (trim_errt)", fontsize=7,
+            color="0.3")
+    ax.set_xlabel("temperature (°C)")
+    ax.set_ylabel("trimmed VREF (mV)")
+    ax.legend(fontsize=7)
+    ax.grid(alpha=0.3)
+    return _png(plt, fig, footer)
+
+
+def plot_trim_samples(samples, limits, labels, footer):
+    """Top: VREF − 0.600 V at 27 °C after the search (signed); bottom: the largest |VREF − 0.600 V|
+    over −20..85 °C at the picked code; each corner's samples, with the rows' limits."""
+    plt, fig, (top, bottom) = _figure(2, 6.0, sharex=False)
+    for corner, got in ((c, s) for c, s in samples.items() if s):
+        figs = got[0]
+        signed = [(f["vref27_v"] - TRIM_TARGET_V) * 1e3 for f in figs]
+        errt = [f["errt_mv"] for f in figs]
+        m, s = stats(signed)
+        top.hist(signed, bins=16, alpha=0.55, color=COLOURS.get(corner),
+                 label=f"{labels[corner]}: {len(figs)} samples, mean {m:+.2f} mV, σ {s:.2f} mV")
+        m, s = stats(errt)
+        bottom.hist(errt, bins=16, alpha=0.55, color=COLOURS.get(corner),
+                    label=f"{corner}: worst {max(errt):.2f} mV, mean {m:.2f} mV")
+    for y in (-limits["err27"], limits["err27"]):
+        top.axvline(y, color="0.4", ls=":", lw=1)
+    bottom.axvline(limits["errt"], color="0.4", ls=":", lw=1)
+    top.set_xlabel(f"VREF − 0.600 V at 27 °C, trimmed (mV); trim_err27_samples ≤ {limits['err27']:g} mV")
+    bottom.set_xlabel(f"largest |VREF − 0.600 V| over −20..85 °C at the picked code (mV); "
+                      f"trim_errt_samples ≤ {limits['errt']:g} mV")
+    for ax in (top, bottom):
+        ax.set_ylabel("samples")
+        ax.legend(fontsize=7)
+        ax.grid(alpha=0.3)
+    return _png(plt, fig, footer)
+
+
 # ---------------------------------------------------------------- the datasheet
 
 PINS = """| pin | kind | meaning |
@@ -699,6 +1059,7 @@ PINS = """| pin | kind | meaning |
 | VDD, VSS | supply | 1.08–1.32 V; VSS is the substrate |
 | EN | in, CMOS level | 1 = on; 0 powers every block down and pulls VREF to VSS |
 | TRIM2..TRIM0 | in, static | IBIAS = 50 nA·(4 + code)/8; code 4 (100) is nominal; every row is taken at code 4 (before trim) |
+| VTRIM4..VTRIM0 | in, static | VREF trim code = 8·c + k, 0..31: c = VTRIM4..VTRIM3 picks the coarse stack on the buffer's VREF side, k = VTRIM2..VTRIM0 the fine stack on its VR side; VREF rises with the code (section VREF trim); the mid code 15 (01111) is the untrimmed VREF, at which every locked row is taken |
 | VREF | out | buffered reference near 0.60 V, load up to 2 pF |
 | IBIAS | out | 50 nA sourced from VDD into a node held near 0.5 V (a consumer's NMOS diode; the benches use a 0.5 V source) |"""
 
@@ -745,6 +1106,120 @@ def model_table(models):
     return "\n".join(out)
 
 
+def vtrim_table(vtrim, search, corners):
+    out = ["| corner | VREF at mid code 15, untrimmed (mV) | smallest step (mV) | largest step (mV) "
+           "| reach below mid (mV) | reach above mid (mV) | picked code | trimmed VREF at 27 °C (mV) "
+           "| err27 (mV) | errt (mV) | drift at the picked code (ppm/°C) |",
+           "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for c in corners:
+        v, s = vtrim[c["name"]], search[c["name"]]
+        out.append(f"| {c['name']} ({c['vdd']:g} V, {v['temp']:g} °C) | {v['vref_mid_v'] * 1e3:.1f} | "
+                   f"{v['step_min_mv']:.2f} | {v['step_max_mv']:.2f} | {v['range_down_mv']:.1f} | "
+                   f"{v['range_up_mv']:.1f} | {int(s['code'])} | {s['vref27_v'] * 1e3:.2f} | "
+                   f"{s['err27_mv']:.2f} | {s['errt_mv']:.2f} | {s['ppm_per_c']:.1f} |")
+    return "\n".join(out)
+
+
+def trim_samples_table(samples, kind):
+    out = ["| corner | samples | err27 worst / mean / σ (mV) | errt worst / mean / σ (mV) "
+           "| σ of trimmed VREF at 27 °C (mV) | codes picked | drift at the picked code, worst (ppm/°C) "
+           "| source |",
+           "|---|---|---|---|---|---|---|---|"]
+    for corner, got in samples.items():
+        if got is None:
+            out.append(f"| {corner} | not run here (`make trim-samples CORNER={corner}`) | – | – | – | – | – "
+                       f"| – |")
+            continue
+        figs = got[0]
+        cells = []
+        for key in ("err27_mv", "errt_mv"):
+            vals = [f[key] for f in figs]
+            m, s = stats(vals)
+            cells.append(f"{max(vals):.2f} / {m:.2f} / {s:.2f}")
+        _, sigma = stats([f["vref27_v"] * 1e3 for f in figs])
+        codes = sorted({int(f["code"]) for f in figs})
+        out.append(f"| {corner} | {len(figs)} | {cells[0]} | {cells[1]} | {sigma:.2f} | "
+                   f"{codes[0]}..{codes[-1]} | {max(f['ppm_per_c'] for f in figs):.1f} | {kind} |")
+    return "\n".join(out)
+
+
+def model_trim_table(trim, wake):
+    change = "; ".join(f"{t} °C {v:.2f} mV" for t, v in trim["change_sigma_mv"].items())
+    rows = [("the model's code, nearest 0.600 V at 27 °C", f"{int(trim['code'])}"),
+            ("\\|VREF − 0.600 V\\| at 27 °C at that code (err27)", f"{trim['err27_mv']:.2f} mV"),
+            ("largest \\|VREF − 0.600 V\\| over the model's temperatures at that code (errt)",
+             f"{trim['errt_mv']:.2f} mV"),
+            ("σ of mismatch in VREF(T) − VREF(27 °C), what a 27 °C trim leaves", change),
+            ("static error about 0.600 V, trimmed (spread + 3 σ of that change)",
+             f"{wake['static_trim_uv']:.0f} µV"),
+            ("static error about VREF(27 °C), untrimmed (spread + 3 σ of mismatch)", f"{wake['static_uv']:.0f} µV"),
+            ("threshold error over wake cycles, trimmed (static + 3 × wake noise)",
+             f"{wake['threshold_error_trim_uv']:.0f} µV"),
+            ("threshold error over wake cycles, untrimmed", f"{wake['threshold_error_uv']:.0f} µV")]
+    return "\n".join(["| figure | value | source |", "|---|---|---|"]
+                     + [f"| {a} | {b} | model |" for a, b in rows])
+
+
+def trim_section(run, vtrim, search, samples, model_path, model, mtrim, kind, by_name, link):
+    """The lines of the section "VREF trim"."""
+    nominal, corners = run.nominal()[0], run.corners
+    vt = vtrim[nominal]
+    mean_step = (vt["vr"][-1] - vt["vr"][0]) * 1e3 / (TRIM_CODES - 1)
+    temp = vt["temp"]
+    folders = {"vtrim": ", ".join(f"`{v['folder']}/`" for v in vtrim.values()),
+               "trim_search": ", ".join(f"`{v['folder']}/`" for v in search.values())}
+    d = ["## VREF trim", "",
+         f"The pins VTRIM4..VTRIM0 (static, CMOS levels) set the VREF trim code = 8·c + k, 0..{TRIM_CODES - 1}: "
+         f"c = VTRIM4..VTRIM3 selects one of four coarse input stacks on the buffer's VREF side, k = "
+         f"VTRIM2..VTRIM0 one of eight fine stacks on its VR side (`netlist/lawmote_buf.sp`, "
+         f"`lawmote/vtrim.py`). The stacks differ in threshold, not in W/L, so VREF rises with the code: "
+         f"{mean_step:.2f} mV a step on average from code 0 to {TRIM_CODES - 1} at {nominal}, {temp:g} °C "
+         f"(vtrim bench). The mid code {TRIM_MID} (VTRIM3..VTRIM0 high, VTRIM4 low) gives the untrimmed VREF: "
+         f"every locked row of the specification is taken there. A part is trimmed at {temp:g} °C by the "
+         f"code nearest {TRIM_TARGET_V:.3f} V, as the trim_search bench does it: a transient through every "
+         f"code picks the code, then a DC sweep over −20..85 °C at that code, on the same part.", "",
+         f"Per corner, at {temp:g} °C and the corner's supply, from {run.text()}: the steps, the reach below "
+         f"and above the mid code and VREF there from the vtrim bench (the figures and `print vr` of run.log "
+         f"in {folders['vtrim']}, source {kind['vtrim']}); the picked code, VREF at {temp:g} °C at that "
+         f"code, err27 = |VREF − 0.600 V| there, errt = the largest |VREF − 0.600 V| over −20..85 °C and "
+         f"the box drift at that code from the trim_search bench (command.log and trim_sweep.raw in "
+         f"{folders['trim_search']}, source {kind['trim_search']}). The project's rows on these figures "
+         f"(vtrim_*, trim_*) and the run's verdicts are in the table of electrical characteristics.", "",
+         vtrim_table(vtrim, search, corners), "",
+         link("vtrim"), "",
+         f"VREF at each code at {temp:g} °C (vtrim bench, {kind['vtrim']}, {run.text()}), the code each "
+         f"corner's search picked starred (trim_search bench, {kind['trim_search']}), the dotted line "
+         f"{TRIM_TARGET_V:.3f} V and the mid code; dashed, the model's VREF by code at {temp:g} °C "
+         f"(`{model_path}`, {model['vdd']:g} V, source model). Below, each step from the code before, with "
+         f"the limits of the rows vtrim_step and vtrim_order.", "",
+         link("trim_temp"), "",
+         f"VREF over −20..85 °C at the code each corner's search picked at {temp:g} °C (trim_sweep.raw of "
+         f"the trim_search bench, {kind['trim_search']}, {run.text()}), with 0.600 V ± "
+         f"{by_name['trim_errt']['max']:g} mV (row trim_errt); dashed, the model at its own code "
+         f"{int(mtrim['code'])} (`{model_path}`, source model).", "",
+         "### Over mismatch samples", "",
+         f"The trim search on fixed-seed mismatch samples: each sample picks its own code. err27 and errt as "
+         f"above, in mV; the worst is the largest, σ the sample standard deviation (n − 1); the σ of the "
+         f"trimmed VREF is that of VREF at {temp:g} °C at each sample's picked code (vref27_v). The rows "
+         f"trim_err27_samples and trim_errt_samples judge the samples at {nominal}.", "",
+         trim_samples_table(samples, kind["trim_search"]), ""]
+    for corner, got in samples.items():
+        d.append(f"- {corner}: " + (f"{len(got[0])} samples, {got[1]}." if got else
+                                    f"`make trim-samples CORNER={corner}` has not been run here "
+                                    f"(no `{TRIM}/{corner}.json`); no samples."))
+    d += ["", link("trim_samples"), "",
+          f"Above, VREF − 0.600 V at {temp:g} °C after each sample's search (signed); below, the largest "
+          f"|VREF − 0.600 V| over −20..85 °C at its picked code; the dotted lines are the rows' limits "
+          f"(trim_search bench, {kind['trim_search']}; the runs listed above).", "",
+          "### The model", "",
+          f"The model's own trim at {MODEL_CORNER} (`{model_path}`, `make model CORNER={MODEL_CORNER}`, "
+          f"{model['vdd']:g} V, duty {model['duty']:g}; `lawmote/model.py` report()): the code nearest "
+          f"{mtrim['target_v']:.3f} V at 27 °C on its VREF by code, and what that trim leaves. The threshold "
+          f"error is the one a supervisor sees over wake cycles (the wake entries above).", "",
+          model_trim_table(mtrim, model["wake"]), ""]
+    return d
+
+
 def flat(prefix, value):
     if isinstance(value, dict):
         for k, v in value.items():
@@ -782,7 +1257,8 @@ def build(root=ROOT):
     corners = main.corners
     by_name = {r["name"]: r for r in main.config["rows"]}
     kind = {b: source_label(main.config, source(main.config, b)) for b in ("settle", "drift", "trim",
-                                                                           "stability", "mismatch")}
+                                                                           "stability", "mismatch", "vtrim",
+                                                                           "trim_search")}
 
     models = model_data(main)
     drift = drift_data(main)
@@ -792,6 +1268,14 @@ def build(root=ROOT):
     trims = trim_data(main)
     pm = {c["name"]: main.figures("stability", c["name"], ["pm_deg", "ugf_hz"]) for c in corners}
     samples = mismatch_samples(root, main)
+    from lawmote import vtrim as stacks
+    if (2 ** stacks.BITS, stacks.MID_CODE) != (TRIM_CODES, TRIM_MID):
+        raise DatasheetError(f"lawmote/vtrim.py: {2 ** stacks.BITS} codes, mid code {stacks.MID_CODE}; "
+                             f"{GENERATOR} reads {TRIM_CODES} and {TRIM_MID}")
+    vtrim = vtrim_data(main)
+    search = trim_search_data(main)
+    trim_sets = trim_samples(root, main, search)
+    mtrim = model_trim(model, model_path)
     from lawmote import raw
     traces, t_nom = {}, main.nominal()[1]
     for c in corners:
@@ -818,6 +1302,19 @@ def build(root=ROOT):
                            by_name["phase_margin"]["min"], at_own,
                            f"{GENERATOR} · {run_short} · stability bench, {kind['stability']}"),
         PNG["trim"]: plot_trim(trims, at_own, f"{GENERATOR} · {run_short} · trim bench, {kind['trim']}"),
+        PNG["vtrim"]: plot_vtrim(vtrim, search, (int(mtrim["code"]), model["vdd"], mtrim["vref_27_by_code_v"]),
+                                 {f"vtrim_step ≤ {by_name['vtrim_step']['max']:g} mV": by_name["vtrim_step"]["max"],
+                                  f"vtrim_order ≥ {by_name['vtrim_order']['min']:g} mV": by_name["vtrim_order"]["min"]},
+                                 at_vdd, f"{GENERATOR} · {run_short} · vtrim bench, {kind['vtrim']}; ★ "
+                                         f"trim_search bench, {kind['trim_search']}; dashed: model, {model_path}"),
+        PNG["trim_temp"]: plot_trim_temp(search, (model["temp_c"], mtrim["vref_code_v"], int(mtrim["code"])),
+                                         by_name["trim_errt"]["max"], at_vdd,
+                                         f"{GENERATOR} · {run_short} · trim_search bench (trim_sweep.raw), "
+                                         f"{kind['trim_search']}; dashed: model, {model_path}"),
+        PNG["trim_samples"]: plot_trim_samples(trim_sets, {"err27": by_name["trim_err27_samples"]["max"],
+                                                           "errt": by_name["trim_errt_samples"]["max"]}, at_vdd,
+                                               f"{GENERATOR} · trim_search samples named in docs/datasheet.md · "
+                                               f"{kind['trim_search']}"),
     }
 
     def link(key):
@@ -842,7 +1339,13 @@ def build(root=ROOT):
          "tables.", "",
          "## Runs", "", run_lines(runs, commit),
          f"- The model at {MODEL_CORNER}: `{model_path}` (`make model CORNER={MODEL_CORNER}`), "
-         f"{model['vdd']:g} V, duty {model['duty']:g}.", "",
+         f"{model['vdd']:g} V, duty {model['duty']:g}."]
+    for corner, got in trim_sets.items():
+        if corner == main.nominal()[0]:
+            continue
+        d.append(f"- The trim search's samples at {corner}: " + (got[1] + f", `{TRIM}/{corner}/`." if got else
+                 f"`make trim-samples CORNER={corner}` has not been run here (no `{TRIM}/{corner}.json`)."))
+    d += ["",
          "## Pins (top cell `lawmote`, `netlist/lawmote.sp`)", "", PINS, "",
          "## Power-down and enable", "", POWER_DOWN, "",
          "## Electrical characteristics", "",
@@ -907,7 +1410,8 @@ def build(root=ROOT):
           "|---|" + "---|" * 8]
     for c, vals in trims.items():
         d.append(f"| {c} | " + " | ".join(f"{v:.2f}" for v in vals) + " |")
-    d += ["", "## Layout", "", f"![lawmote layout]({Path(LAYOUT_PNG).name})", "",
+    d += [""] + trim_section(main, vtrim, search, trim_sets, model_path, model, mtrim, kind, by_name, link)
+    d += ["## Layout", "", f"![lawmote layout]({Path(LAYOUT_PNG).name})", "",
           f"The whole IP, the top cell `lawmote` assembled by `layout/lawmote.py` from the four leaves' GDS "
           f"(each drawn by its own script, `layout/lawmote_*.py`), with its LEF abstract "
           f"`build/lef/lawmote.lef`; the picture is `{LAYOUT_PNG}` (`make layout-png`). Each drawn cell's "
