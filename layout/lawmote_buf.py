@@ -16,7 +16,10 @@
 #                      row of the five selection levels, each a chain of NMOS on one strip of
 #                      diffusion (see "the selection row" below), each over its inverter:
 #                      L2 (VR root), L0 (the fine stacks' gates), L1, L3 (the coarse stacks'
-#                      gates), L4 (VFB root). Above the row, Metal2 tracks join the levels.
+#                      gates), L4 (VFB root). Above the row, Metal2 tracks join the levels;
+#                      the lowest track joins the hold-downs' far ends, which a Metal3
+#                      spine (x 21.5) takes up to the tail strap: unselected nodes are held
+#                      at the tail, so that every off pass device has VGS = -V(tail)
 #   band T  y 11..17   substrate-tie rail (VSS); the 15 tail units XMT (1/4 um, upright, one
 #                      row, one poly line VBN) with a dummy at each end; the power-down pair
 #                      XMPD1/2
@@ -62,6 +65,7 @@ X_RAIL = (0.60, 36.80)           # the tie rails' active
 # VR and VTRIM2 land on the L2 chain and its inverter, VFB and VTRIM4 on L4 and its
 # inverter, each VTRIMn on its inverter and its level's gate line (x set by the rows below).
 SPINE_X = {"VR": None, "VTRIM2": None, "VSS": 5.15, "VDD": 6.95, "g": 7.90, "VTRIM0": None,
+           "tail": 21.50,
            "VBN": 11.50, "x1": 11.50, "VTRIM1": None, "VTRIM3": None, "x2": 28.50, "VREF": 31.40,
            "VTRIM4": None, "VFB": None, "ENB": 35.10, "ENI": 36.30}
 PORT_W = {"VSS": 0.80, "VDD": 0.80}          # stub widths at the bottom edge; others 0.40
@@ -156,10 +160,10 @@ box("NWell", 0.69, Y_P - 0.31, 36.71, RAIL_P[1] + 0.31)
 # ---------------------------------------------------------------------------------------
 # Band G, the selection row. Each tree level is a run of quads on one strip of diffusion:
 # a quad is XH(2j) XP(2j) XP(2j+1) XH(2j+1) in series, hold-downs 0.15/0.13 um at the ends and
-# pass devices 0.5/0.5 um inside, its diffusions VSS | out(2j) | in(j) | out(2j+1) | VSS, its
+# pass devices 0.5/0.5 um inside, its diffusions tail | out(2j) | in(j) | out(2j+1) | tail, its
 # gates VTRIMn TBn VTRIMn TBn (the netlist's lines, as drawn). Neighbouring PCells abut, so
 # each inner node is one shared diffusion (the hold-downs sit 0.1 um up, so that their
-# contacts line up with the pass devices'); quads abut on their VSS ends. The VTRIMn gates
+# contacts line up with the pass devices'); quads abut on their tail ends. The VTRIMn gates
 # reach down to a poly line under the strip (the V line), the TBn gates up to one over it (the
 # T line), which comes down past the strip's right end to a second line under the V line (the
 # T line's lower leg): both gate nets are contacted below the strip, where the inverter's
@@ -203,8 +207,8 @@ def chain(x0, quads, split):
         place(pas, p1, Y_C)
         place(hold, h1, Y_C + 0.10)
         if q == 0 or q == split:
-            diff.append((h0 + 0.15, "VSS"))
-        diff += [(p0 + 0.15, o0), (p1 + 0.15, i), (h1 + 0.15, o1), (h1 + 0.72, "VSS")]
+            diff.append((h0 + 0.15, "tail"))
+        diff += [(p0 + 0.15, o0), (p1 + 0.15, i), (h1 + 0.15, o1), (h1 + 0.72, "tail")]
         # V gates (XH(2j), XP(2j+1)) down to the V line, T gates (XP(2j), XH(2j+1)) up
         box("GatPoly", h0 + 0.37, V_LINE[0], h0 + 0.50, Y_C + 0.005)
         box("GatPoly", p1 + 0.34, V_LINE[0], p1 + 0.84, Y_C - 0.17)
@@ -215,7 +219,7 @@ def chain(x0, quads, split):
     return diff, vg, tg, h1 + 0.87
 
 
-TRACK_Y = {"fa3": 7.55, "cb0": 7.55, "fa2": 8.05, "cb1": 8.05, "fa1": 8.55, "fa0": 9.05,
+TRACK_Y = {"tail": 6.95, "fa3": 7.55, "cb0": 7.55, "fa2": 8.05, "cb1": 8.05, "fa1": 8.55, "fa0": 9.05,
            "fb1": 9.55, "fb0": 10.05}
 Y_VIA = 10.60                    # where the stacks' gate nets go up from Metal1 to Metal3
 channel = Tracks(blk, TRACK_Y, 0.22)
@@ -247,13 +251,10 @@ for name, x0, quads, vnet, tnet, x_in, split in LEVELS:
     box("Metal2", xo - 0.15, Y_INV_OUT, xo + 0.15, yt)   # TBn: the inverter's output up to it
     SPINE_X[vnet] = x_in
     spine_y.setdefault(vnet, []).extend([yg, yv])
-    # the diffusions: VSS up to band T's rail, the inputs and outputs to their tracks, the
+    # the diffusions: the hold-downs' tail ends, the inputs and outputs to their tracks, the
     # stacks' gate nets up to Y_VIA, the roots VR and VFB onto their spines
     for x, net in diff:
-        if net == "VSS":
-            channel.clash(channel.m1, x - 0.08, x + 0.08, Y_C + 0.3, RAIL_T[0], net, 0.18)
-            box("Metal1", x - 0.08, Y_C + 0.3, x + 0.08, RAIL_T[0])
-        elif net in TRACK_Y:
+        if net in TRACK_Y:
             channel.m1_down(x, Y_C + 0.3, net)
         elif net in ("VR", "VFB"):
             lift(x, Y_C + 0.25)
@@ -426,6 +427,12 @@ tail_x = [bar("A", "source", "tail"), bar("B", "source", "tail"), bar("C", "sour
 x1_x = [bar("A", "drain", "x1"), bar("B", "drain", "x1")]
 x2_x = [bar("C", "drain", "x2")]
 strap("tail", min(tail_x), max(tail_x), Y_TAILSTRAP)
+# the hold-downs' track in the selection channel up to the tail strap, by the tail's own spine
+# (Metal3, over band T where no other Metal3 runs at this x)
+if not min(tail_x) < SPINE_X["tail"] < max(tail_x):
+    raise LayoutError("layout script: the tail spine misses the tail strap")
+tap("tail", SPINE_X["tail"], TRACK_Y["tail"])
+tap("tail", SPINE_X["tail"], Y_TAILSTRAP)
 # the tail strap down to XMT's tail bar, beside column B's bar
 x_td = tail_x[1] + 0.60
 if not xs_t[0] < x_td < xs_t[-1] + TU_W:

@@ -23,9 +23,12 @@
 * from lawmote/vtrim.py, which the layout script and the model share).
 * Selection: each stack's gate is driven from its input (VR or VFB) through a tree of NMOS
 * pass devices switched straight by the pins and their complements (no decode); every node
-* of a tree that is not selected is held at VSS by a small NMOS, so an unselected stack is off
-* and loads its input with nothing but the tree's junctions. The trees carry no DC current
-* (gates only) and add no DC path. The VR side's tree sits outside the feedback loop; the VFB
+* of a tree that is not selected is held at the tail node by a small NMOS, so an unselected
+* stack has VGS = 0 and is off, and loads its input with nothing but the tree's junctions.
+* Held at the tail (0.12 V at ff 85 C, 0.14 V at ss -20 C) and not at VSS, every off pass
+* device sees VGS = -V(tail) with its gate at VSS: at ff 85 C a 0.5/0.5 um NMOS leaks 4.7 nA
+* at VGS = 0 and 0.5 V across it, 0.2 nA with its source at 0.1 V, 9 pA at 0.2 V. The trees
+* carry no DC current (gates only, leakage aside) and add no DC path to VSS. The VR side's tree sits outside the feedback loop; the VFB
 * side's two levels add a pole far above the loop's unity gain. Stacks whose sources were
 * switched instead (gates all on the inputs) put the unselected stacks' inverted channels on
 * VR and slowed settling to 3.2 us (docs/design-notes.md, "VREF trim").
@@ -70,22 +73,24 @@ XC1 x2 gc1 tail VSS lawmote_tsc1
 XC2 x2 gc2 tail VSS lawmote_tsc2
 XC3 x2 gc3 tail VSS lawmote_tsc3
 * pass devices: NMOS 0.5/0.5 um, gate at VDD when on: at ss, -20 C (VDD 1.08 V, VR 0.59 V)
-* still near threshold, tens of kohm against about 0.2 pF of stack gate; off (gate at VSS)
-* it leaks about 0.1 nA at ff, 85 C. Hold-downs: 0.15/0.13 um, the least leaky NMOS.
+* still near threshold, tens of kohm against about 0.2 pF of stack gate (the chosen gate
+* follows VR within 1 mV); off (gate at VSS, the far side held at the tail) each leaks tens
+* of pA at ff, 85 C: VR loses 0.08 nA and VFB 0.20 nA into the trees (14.7 and 10.4 nA with
+* the holds on VSS). Hold-downs: 0.15/0.13 um to the tail (off on a selected node: VGS = -V(tail)).
 * fine tree, level VTRIM2: VR to fb<i>
 XP20 fb0 TB2    VR  VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1
 XP21 fb1 VTRIM2 VR  VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1
-XH20 fb0 VTRIM2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-XH21 fb1 TB2    VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XH20 fb0 VTRIM2 tail VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XH21 fb1 TB2 tail VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 * fine tree, level VTRIM1: fb<i> to fa<2i+bit>
 XP10 fa0 TB1    fb0 VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1
 XP11 fa1 VTRIM1 fb0 VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1
 XP12 fa2 TB1    fb1 VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1
 XP13 fa3 VTRIM1 fb1 VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1
-XH10 fa0 VTRIM1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-XH11 fa1 TB1    VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-XH12 fa2 VTRIM1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-XH13 fa3 TB1    VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XH10 fa0 VTRIM1 tail VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XH11 fa1 TB1 tail VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XH12 fa2 VTRIM1 tail VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XH13 fa3 TB1 tail VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 * fine tree, level VTRIM0: fa<j> to the stack gates gf<2j+bit>
 XP00 gf0 TB0    fa0 VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1
 XP01 gf1 VTRIM0 fa0 VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1
@@ -95,28 +100,28 @@ XP04 gf4 TB0    fa2 VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1
 XP05 gf5 VTRIM0 fa2 VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1
 XP06 gf6 TB0    fa3 VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1
 XP07 gf7 VTRIM0 fa3 VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1
-XH00 gf0 VTRIM0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-XH01 gf1 TB0    VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-XH02 gf2 VTRIM0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-XH03 gf3 TB0    VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-XH04 gf4 VTRIM0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-XH05 gf5 TB0    VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-XH06 gf6 VTRIM0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-XH07 gf7 TB0    VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XH00 gf0 VTRIM0 tail VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XH01 gf1 TB0 tail VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XH02 gf2 VTRIM0 tail VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XH03 gf3 TB0 tail VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XH04 gf4 VTRIM0 tail VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XH05 gf5 TB0 tail VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XH06 gf6 VTRIM0 tail VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XH07 gf7 TB0 tail VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 * coarse tree, level VTRIM4: VFB to cb<i>
 XP40 cb0 TB4    VFB VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1
 XP41 cb1 VTRIM4 VFB VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1
-XH40 cb0 VTRIM4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-XH41 cb1 TB4    VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XH40 cb0 VTRIM4 tail VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XH41 cb1 TB4 tail VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 * coarse tree, level VTRIM3: cb<i> to the stack gates gc<2i+bit>
 XP30 gc0 TB3    cb0 VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1
 XP31 gc1 VTRIM3 cb0 VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1
 XP32 gc2 TB3    cb1 VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1
 XP33 gc3 VTRIM3 cb1 VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1
-XH30 gc0 VTRIM3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-XH31 gc1 TB3    VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-XH32 gc2 VTRIM3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-XH33 gc3 TB3    VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XH30 gc0 VTRIM3 tail VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XH31 gc1 TB3 tail VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XH32 gc2 VTRIM3 tail VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XH33 gc3 TB3 tail VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 * complements TBn of the pins: stacked pairs (as the bias bank's trim decode); NMOS 0.15/0.13 um,
 * the least leaky at ff, 85 C; PMOS 0.3/1 um
 XI0PA TB0 VTRIM0 i0p VDD sg13_lv_pmos w=0.3u  l=1u    ng=1 m=1
