@@ -1,6 +1,6 @@
 * trim_search: the VREF trim search of one part (one corner or one mismatch sample), first deck
 * At 27 C and the corner's supply, the pins count through every code as in the vtrim bench (EN
-* up at 0.5 us, one code every 3 us from 3 us, VREF read over the last 0.4 us of each window),
+* up at 0.5 us with a 10 ns edge, one code every 3 us from 3 us, VREF read over the last 0.4 us of each window),
 * and the code nearest 0.600 V is picked. The bench's command (lawmote.settled, signoff/lawmote.toml)
 * then runs bench/trim_sweep.sp at that code, -20..85 C, on the same netlist and mismatch sample.
 * Prints code (the picked code), search_err_mv (|VREF - 0.600 V| at that code in the
@@ -13,7 +13,7 @@
 .include ../build/wires/lawmote_wires.sp
 .param t0 = 3u tc = 3u
 VDD vdd 0 {vdd}
-VEN en_s 0 PWL(0 0 0.5u 0 0.501u {vdd})
+VEN en_s 0 PWL(0 0 0.5u 0 0.51u {vdd})
 REN en_s en 1k
 RT2 vdd trim2 1k
 RT1 trim1 0 1k

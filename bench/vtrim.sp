@@ -1,5 +1,6 @@
 * vtrim: VREF at every VREF trim code, 0..31, at the run's temperature and the corner's supply
-* EN rises at 0.5 us (1 kohm, 1 ns edges); from 3 us the pins VTRIM4..VTRIM0 count through the
+* EN rises at 0.5 us (1 kohm, a 10 ns edge: with 1 ns and the 4 ns step one trim-search sample
+* stopped with "timestep too small" 85 ns after it); from 3 us the pins VTRIM4..VTRIM0 count through the
 * codes, one every 3 us (each pin through 1 kohm with 1 ns edges: bit i a pulse of period
 * 2^(i+1) x 3 us). A transient, because the circuit's DC operating point takes minutes at each
 * code: the stacks that are not selected leave nodes with no conductance to anything. VREF is
@@ -18,7 +19,7 @@
 .include ../build/wires/lawmote_wires.sp
 .param t0 = 3u tc = 3u
 VDD vdd 0 {vdd}
-VEN ens 0 PWL(0 0 0.5u 0 0.501u {vdd})
+VEN ens 0 PWL(0 0 0.5u 0 0.51u {vdd})
 REN ens en 1k
 VT2 t2s 0 {vdd}
 RT2 t2s trim2 1k

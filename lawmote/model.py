@@ -160,12 +160,15 @@ TRIM_SWEEP = (0.1, 1.3, 0.005)
 
 # The trim's selection trees (netlist lawmote_buf) take no gate current but leak: at any code each
 # level of a tree leaves one pass device (0.5/0.5 um, gate low) off between a node at its input's
-# potential and a node held at VSS, and one hold-down (0.15/0.13 um, gate low) off on that node.
-# So VR sinks the fine tree's three levels' leakage and VREF the coarse tree's two: 15 nA and
-# 10 nA at ff, 85 C, against M9's 190 nA and each input's 0.9 uA (5 mV off VR, 0.9 mV off
-# VREF - VR). One level is swept with its drains on the gate line (gates, sources and bulk at
-# VSS): TREE_LEAK, read as a current against that voltage.
+# potential and a node held at the tail node, and one hold-down (0.15/0.13 um, gate low) off
+# between that node and the tail. So VR sinks the fine tree's three levels' leakage and VREF the
+# coarse tree's two. With the holds at the tail (about 0.12 V at ff, 85 C) every off device
+# sits at VGS = -V(tail): about 0.08 nA from VR and 0.2 nA from VFB at ff, 85 C (15 and 10 nA
+# when the holds were on VSS). One level is swept with its drains on the gate line, its gates
+# and bulk at VSS and its sources at TREE_SOURCE_V, the tail node's level at ff, 85 C, where the
+# leakage is largest: TREE_LEAK, read as a current against that voltage.
 TREE_LEAK = {"pass": (0.5, 0.5), "hold": (0.15, 0.13)}    # (w, l) um of one level's off devices
+TREE_SOURCE_V = 0.12                                        # V, the tail node at ff, 85 C
 TREE_LEVELS = {"vr": 3, "vref": 2}                         # VTRIM2..VTRIM0 and VTRIM4..VTRIM3
 # the decks: (name, its devices, its gate sweep, whether the stacks' inner nodes are guessed at
 # their source voltage, whether the tree's leakage is swept too); each writes <name>.raw, a plot
@@ -535,11 +538,15 @@ def device_lines(tag, spec, vs, gate_node):
 
 def leak_lines(gate_node):
     """SPICE lines of one level of a selection tree, off (TREE_LEAK): its drains on the swept
-    line through the ammeter Vtree_leak, gates, sources and bulk at VSS."""
+    line through the ammeter Vtree_leak, its sources at TREE_SOURCE_V (the tail node), gates and
+    bulk at VSS."""
     lines = ["* tree_leak: one level of a trim selection tree, off: "
-             + ", ".join(f"{k} {w:g}/{l:g} um" for k, (w, l) in TREE_LEAK.items()) + "; drains on the sweep",
-             f"Vtree_leak {gate_node} d_tree_leak 0"]
-    lines += [f"Xtree_leak_{k} d_tree_leak 0 0 0 sg13_lv_nmos w={w:g}u l={l:g}u ng=1 m=1" for k, (w, l) in TREE_LEAK.items()]
+             + ", ".join(f"{k} {w:g}/{l:g} um" for k, (w, l) in TREE_LEAK.items())
+             + f"; drains on the sweep, sources at the tail's {TREE_SOURCE_V:g} V",
+             f"Vtree_leak {gate_node} d_tree_leak 0",
+             f"Vtree_src s_tree_leak 0 {TREE_SOURCE_V:g}"]
+    lines += [f"Xtree_leak_{k} d_tree_leak 0 s_tree_leak 0 sg13_lv_nmos w={w:g}u l={l:g}u ng=1 m=1"
+              for k, (w, l) in TREE_LEAK.items()]
     return lines
 
 

@@ -46,7 +46,7 @@ from pathlib import Path
 
 from lawmote import measure
 
-SETTLE_US = 10.0          # EN rises at 1 us; the slowest corner settles within about 2.5 us of that
+SETTLE_US = 6.0           # EN rises at 1 us; the slowest corner settles within about 2.5 us of that (a guess need not be final)
 SETTLE_STEP_NS = 2.0      # the settle bench's step, with EN's 1 ns edge as there: 10 ns with EN
                           # rising over 1 us met "timestep too small" on node en at tt and ff
 

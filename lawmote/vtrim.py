@@ -27,6 +27,7 @@ at tt, ss and ff and -20, 27 and 85 C; docs/design-notes.md, "VREF trim").
 
 W_UM = 2.70            # every stack's width; W/L = 0.50 within 0.8 %
 UPPER = (32.0, 4.0, 8)  # each side's upper self-cascode device (w, l, ng), as before the trim
+                        # (netlist XM1T, XM2T)
 
 # (a, l1, b, l2): a segments of l1 then b of l2 (um), drain to source; l2 = l1 + 0.01
 FINE = [

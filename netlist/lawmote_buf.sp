@@ -145,6 +145,9 @@ XI4PB i4p VTRIM4 VDD VDD sg13_lv_pmos w=0.3u  l=1u    ng=1 m=1
 XI4NA TB4 VTRIM4 i4n VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 XI4NB i4n VTRIM4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 * input pair, upper halves: 16x the lower W/L -> lower drain held ~0.12 V, line ~4 mV/V; W/L 8 keeps Vds = Vgs saturated at ff 85 C, VR 0.5 V
+* 32/4 um: its gate on VR (128 um2) slows VR's rise at ss (settling 2.34 us at -20 C), but it also
+* damps VR's overshoot after EN; 16/2, 12/1.5 and 8/1 um settle faster at ss and overshoot 6.3,
+* 7.2 and 7.9 % at ff, -20 C against the 5 % row (docs/design-notes.md, "VREF trim")
 XM1T  g    VR   x1   VSS sg13_lv_nmos w=32u l=4u ng=8 m=1
 XM2T  VREF VFB  x2   VSS sg13_lv_nmos w=32u l=4u ng=8 m=1
 * PMOS mirror: W/L 2 -> Vsg 0.48 V at ss -20 C leaves the input pair 0.1 V; L=4u -> VA ~25 V; 0.5 pF mirror node keeps PM > 80 deg

@@ -198,7 +198,8 @@ def test_the_trim_deck_sweeps_every_stack_under_its_upper_device():
     assert all(r[-4] == "w=2.7u" for r in rows[1:]) and "VD_tsc3_hi_1 dd_tsc3_hi_1 0 1" in deck
     # one level of a selection tree, off, its drains on the sweep, in the same deck
     assert "Vtree_leak g d_tree_leak 0" in deck and "i(vtree_leak)" in deck
-    assert "Xtree_leak_pass d_tree_leak 0 0 0 sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1" in deck
+    assert "Xtree_leak_pass d_tree_leak 0 s_tree_leak 0 sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1" in deck
+    assert f"Vtree_src s_tree_leak 0 {model.TREE_SOURCE_V:g}" in deck
 
 
 def test_a_missing_trim_raw_fails(tmp_path):

@@ -51,3 +51,14 @@ def test_generated_subckt_chains_the_segments_in_order():
     devices = [ln.split() for ln in lines if ln.startswith("XS")]
     assert [d[1:4] for d in devices] == [["D", "G", "n1"], ["n1", "G", "n2"], ["n2", "G", "S"]]
     assert [d[7] for d in devices] == ["l=0.2u", "l=0.2u", "l=0.21u"]
+
+
+def test_the_netlists_upper_devices_are_the_ones_the_model_sweeps():
+    """XM1T and XM2T in netlist/lawmote_buf.sp are vtrim.UPPER (w, l, ng), which the model's
+    extraction deck puts over each stack."""
+    import re
+    text = (Path(__file__).resolve().parents[1] / "netlist" / "lawmote_buf.sp").read_text()
+    w, l, ng = vtrim.UPPER
+    for name in ("XM1T", "XM2T"):
+        m = re.search(rf"^{name}\s.*w=([\d.]+)u l=([\d.]+)u ng=(\d+)", text, re.M)
+        assert m and (float(m[1]), float(m[2]), int(m[3])) == (w, l, ng)

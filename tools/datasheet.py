@@ -1029,15 +1029,24 @@ def plot_trim_samples(samples, limits, labels, footer):
     """Top: VREF − 0.600 V at 27 °C after the search (signed); bottom: the largest |VREF − 0.600 V|
     over −20..85 °C at the picked code; each corner's samples, with the rows' limits."""
     plt, fig, (top, bottom) = _figure(2, 6.0, sharex=False)
+
+    def bins(values, lo, hi, width=0.5):
+        """Fixed 0.5 mV bins from lo to hi, widened to hold every value, alike at every corner."""
+        lo = math.floor(min([lo, *values]) / width) * width
+        hi = math.ceil(max([hi, *values]) / width) * width
+        return [lo + k * width for k in range(round((hi - lo) / width) + 1)]
+    got_all = [f for got in samples.values() if got for f in got[0]]
+    bins_27 = bins([(f["vref27_v"] - TRIM_TARGET_V) * 1e3 for f in got_all], -limits["err27"], limits["err27"])
+    bins_t = bins([f["errt_mv"] for f in got_all], 0.0, limits["errt"])
     for corner, got in ((c, s) for c, s in samples.items() if s):
         figs = got[0]
         signed = [(f["vref27_v"] - TRIM_TARGET_V) * 1e3 for f in figs]
         errt = [f["errt_mv"] for f in figs]
         m, s = stats(signed)
-        top.hist(signed, bins=16, alpha=0.55, color=COLOURS.get(corner),
+        top.hist(signed, bins=bins_27, alpha=0.55, color=COLOURS.get(corner),
                  label=f"{labels[corner]}: {len(figs)} samples, mean {m:+.2f} mV, σ {s:.2f} mV")
         m, s = stats(errt)
-        bottom.hist(errt, bins=16, alpha=0.55, color=COLOURS.get(corner),
+        bottom.hist(errt, bins=bins_t, alpha=0.55, color=COLOURS.get(corner),
                     label=f"{corner}: worst {max(errt):.2f} mV, mean {m:.2f} mV")
     for y in (-limits["err27"], limits["err27"]):
         top.axvline(y, color="0.4", ls=":", lw=1)
@@ -1306,11 +1315,11 @@ def build(root=ROOT):
                                  {f"vtrim_step ≤ {by_name['vtrim_step']['max']:g} mV": by_name["vtrim_step"]["max"],
                                   f"vtrim_order ≥ {by_name['vtrim_order']['min']:g} mV": by_name["vtrim_order"]["min"]},
                                  at_vdd, f"{GENERATOR} · {run_short} · vtrim bench, {kind['vtrim']}; ★ "
-                                         f"trim_search bench, {kind['trim_search']}; dashed: model, {model_path}"),
+                                         f"trim_search, {kind['trim_search']}; dashed: model {MODEL_CORNER}"),
         PNG["trim_temp"]: plot_trim_temp(search, (model["temp_c"], mtrim["vref_code_v"], int(mtrim["code"])),
                                          by_name["trim_errt"]["max"], at_vdd,
-                                         f"{GENERATOR} · {run_short} · trim_search bench (trim_sweep.raw), "
-                                         f"{kind['trim_search']}; dashed: model, {model_path}"),
+                                         f"{GENERATOR} · {run_short} · trim_search bench, "
+                                         f"{kind['trim_search']}; dashed: model {MODEL_CORNER}"),
         PNG["trim_samples"]: plot_trim_samples(trim_sets, {"err27": by_name["trim_err27_samples"]["max"],
                                                            "errt": by_name["trim_errt_samples"]["max"]}, at_vdd,
                                                f"{GENERATOR} · trim_search samples named in docs/datasheet.md · "

@@ -76,7 +76,8 @@ Each design failure met, its cause and its fix. Figures are from ngspice on the 
 
 - **Runs stopped with "timestep too small" at the EN edge** (node "en"): 2 of 50 mismatch samples with a 5 ns step, later the trim bench at tt. Cause: EN (and the TRIM pins) had only the 1 kohm source and a few fF of small gates, a node with a 1 ps time constant. Fix: the 1 ns step in the mismatch deck, and the pins' own wires as the kit's cparasitic (10 fF on EN and on each TRIM pin, in the top cell, like the other inter-block nets).
 - **The planted start-up fault gave no figure, so it caught nothing.** A dead core makes the settling finder raise (final value outside the window), which the sign-off counts as a run that could not measure, not as a failed row. Fix: the benches' post scripts pass `--dead-as-span`, so a dead edge reports its segment's length (a lower bound, 13.5–30 µs, above every limit) and counts in `dead_edges`; the library function still raises. The fault is now caught by spec:startup at every corner.
-- **DC operating points need ngspice's fallbacks** (open, a note of the sign-off, not a failed row). The drift, line and stability decks' operating points do not converge by plain Newton iteration from the nodesets given (also with the core alone and 2000 iterations, design sweep): ngspice reaches them by source stepping or, at ss, its transient fallback. The sign-off notes this on those benches. The project rows drift_alive, line_alive and stability_alive (IBIAS ≥ 29 nA over each sweep) show that every such operating point is the running one, not the zero-current state.
+- **DC operating points need ngspice's fallbacks** (the sign-off's note, then a failed run once the VREF trim was in). The drift, line and stability decks' operating points did not converge by plain Newton iteration from the few nodesets given; ngspice reached them by gmin or source stepping or, at ss, −20 °C, its transient fallback, and with the trim's pass trees every kind of stepping failed there (section "VREF trim"). Cause: Newton from guesses on a few named nets cannot place the hundreds of inner nodes between off devices (stacked power-down pairs, the stacks' segments, the pass trees), which see 1e-14 S or less. Fix (review R24): every DC and AC bench takes its operating point in two passes (`lawmote/settled.py`, the benches' command): a settle transient of the same deck, EN rising at 1 µs, stopped at 6 µs, whose every node voltage ngspice's `wrnodev` writes; then the deck's own analysis with those voltages as `.nodeset` guesses, which ngspice releases before Newton finishes on the circuit alone. The stability deck at ss, −20 °C (trimmed IP, extracted) then converges by plain Newton in about 2 s, where it had spent 6.4 minutes failing. Both passes read the sign-off's one header and netlist, so a mismatch sample is the same part in both. Two stimulus details failed first: a 20 ns step with EN rising over 0.1 µs, and a 10 ns step with EN rising over 1 µs, each stopped with "timestep too small" on node en at some corner (stability tt; drift, line and the model at ff; 8 of 20 trim samples at tt); the settle bench's own stimulus (a 1 ns edge, a 2 ns step) runs at every corner. The line bench's first sweep point at 1.08 V fell back to the transient operating point at ff when the guesses came from 1.32 V: the settle pass now runs at the sweep's first supply (`--settle-alter "vdd dc=1.08"`), and the drift, trim and model sweeps settle at their first temperature, −20 °C. The project rows drift_alive, line_alive and stability_alive (IBIAS ≥ 29 nA over each sweep) still show that every operating point is the running one.
+- **The start-up bench's first operating point at ss, −20 °C came from the transient fallback** (the sign-off's note, with the trim's trees in). At t = 0 the supply ramp is at 0 V, where no device conducts and every node floats. Fix: the run starts from every node at 0 V (`uic`), which is that state.
 
 ## Drift attempts
 
@@ -155,20 +156,20 @@ The three other leaves drawn (`layout/lawmote_buf.py`, `layout/lawmote_bias.py`,
 - **Top: the area target.** The first assembly, with 1.5 µm margins and a 1.0 µm track pitch, was 111.8 × 56.5 µm = 6,311 µm². Fix: tracks at 0.8 µm pitch (the rails 0.6 µm wide), 1.0 µm margins, the bias bank's bottom on the block's edge: 110.3 × 51.5 µm = 5,675 µm².
 - **Top: the rails' right ends under no PIN or OBS** (the sign-off's lef check). The VDD and VSS rails ran to the right edge, where the LEF has neither a pin nor Metal2 obstruction. Fix: the rails stop at the edge's margin; their pins are at the left edge.
 - **Top: lawmote_ref's ports are inside the block.** It was drawn before the port-stub convention, with its ports on Metal2 tracks in its middle channel. Fix (no change to lawmote_ref): the top takes each port down by a straight Metal3 wire from a Via2 on its track, at an x where the block has no Metal3 within 0.36 µm (found from the GDS and checked by the script each time it runs).
-- **Operating points from ngspice's transient fallback (review R24).** The whole circuit's drift bench at tt (the sweep's first point, −20 °C), its stability bench at ss (earlier runs: line at ss too), the model's sweep at tt and ss and the buffer's own stability bench at ss took their operating point from the fallback, which ngspice only notes. Cause: Newton from the guesses does not converge on this self-biased circuit with its many inner stack nodes, and gmin and source stepping gave up within ngspice's default budgets (itl1 100, itl2 50, source steps). Fix: more Newton iterations for the operating point and each sweep point (`itl1=1000 itl2=1000` in drift, line and the model's sweep), finer gmin steps in the stability bench (`itl2=1000 gminfactor=3`), and the buffer bench's own fix above; `lawmote.measure log` now fails any such run. Every one now converges by gmin or source stepping at tt, ss and ff; plain Newton is still not reached.
+- **Operating points from ngspice's transient fallback (review R24).** The whole circuit's drift bench at tt (the sweep's first point, −20 °C), its stability bench at ss (earlier runs: line at ss too), the model's sweep at tt and ss and the buffer's own stability bench at ss took their operating point from the fallback, which ngspice only notes. Cause: Newton from the guesses does not converge on this self-biased circuit with its many inner stack nodes, and gmin and source stepping gave up within ngspice's default budgets (itl1 100, itl2 50, source steps). Fix: more Newton iterations for the operating point and each sweep point (`itl1=1000 itl2=1000` in drift, line and the model's sweep), finer gmin steps in the stability bench (`itl2=1000 gminfactor=3`), and the buffer bench's own fix above; `lawmote.measure log` now fails any such run. Every one now converges by gmin or source stepping at tt, ss and ff; plain Newton is still not reached. (Superseded by the two-pass operating point, "Bench and measurement".)
 - **Stability bench at the crossings.** The first fix for the stability bench, finer source stepping (`srcsteps=200`), met tt, ss and ff but found no operating point at all at the crossing corners ff_cold and fs ("Transient op failed, timestep too small"; `signoff sim crossings/lawmote_crossings.toml stability`), and failed 5 of a design grid of 30 conditions (5 processes × 3 temperatures × 2 supplies). Cause: at −20 °C the nodes between the off stacked power-down devices see 1e-14 S or less (the kit's PSP adds no gmin), Newton from the guesses diverges, and dynamic gmin stepping meets a fold near 1.9 nS where the low-current branch it follows ends; whether a run jumps it depends on changes that mean nothing electrically (a 1 fF capacitor with no DC effect flipped 2 of 4 hard cases). A global `rshunt` worked only in a narrow range and stopped working once every block was extracted. Fix: `itl1=1000 itl2=1000 gminfactor=3` (gmin steps of 3 instead of 10; 2 to 5 all work): the op and the AC analysis's own operating point converge by gmin stepping at tt, ss, ff and the seven crossings, 30 of 30 on the grid, 55 of 55 with drift and line (design runs). Options are judged over such a grid, not at three corners; the log check guards a regression. A circuit-side cure (a defined level on the stacks' inner nodes while off) is not made.
 - **Enable buffer: Metal1 spacing.** ENB's Metal1 along inverter 2's PMOS gate bar came 0.155 µm from the PMOS contact's Metal1 (rule 0.18). Fix: the bar 0.1 µm further from the active (seen in the script's geometry before DRC).
 - **Enable buffer: poly on the active.** The first NMOS poly bar started on the active's edge, over the shared diffusion. Fix: the bar starts 0.1 µm above the active, short gate extensions join it.
 - **Enable buffer: its bench.** The off current is read from a transient after it settles (no fallback operating point can hide there); the blocks' gate loads on ENI and ENB sit on a supply of their own, so their leakage is not counted as the buffer's. Extracted, at ff: 0.550 nA (limit 20); the project row en_off_levels holds ENB − ENI at 99.997 % of VDD in that state, so a dead or stuck buffer, which would also draw little, fails.
 
-## VREF trim (under development)
+## VREF trim
 
-The trim (`trim/README.md`) is designed and searched on the schematic in a configuration outside `signoff/` (`trim/lawmote_trim.toml`, `make trim`); it has not landed. "Stack sweep" is a scratch deck of single input stacks, each diode-connected under its 32/4 µm upper device at 0.85 µA with its source at 0.2 V, at tt, ss and ff and −20, 27 and 85 °C; "trial" is commit 90fbdc4, where the trim was integrated whole (buffer and top redrawn, every bench on the new pins) and then taken back out.
+The trim (pins VTRIM4..VTRIM0, code = 8c + k; `netlist/lawmote_buf.sp`, stacks in `lawmote/vtrim.py`) is in the product: the buffer and the top are redrawn with it and every row is judged with it, at the mid code 15. It was first designed and searched on the schematic in a configuration outside `signoff/`, then integrated whole once (commit 90fbdc4, "the trial") and taken back out while the three faults below stood. "Stack sweep" is a scratch deck of single input stacks, each diode-connected under its upper device at 0.85 µA with its source at 0.2 V, at tt, ss and ff and −20, 27 and 85 °C; "IP run" is `signoff sim signoff/lawmote_ip.toml ip_settle --corner ss` (the whole IP extracted as one); "sign-off run" is `signoff run signoff/lawmote.toml` with the trim in (section end).
 
 - **Binary bits as series sections failed.** Each bit a section of the VREF-side input stack, two parallel options of one length (two 0.13 µm segments against one 0.26 µm), chosen through their gates. Stack sweep at tt: the steps fell from 5.2 to 2.6 mV as the code rose, and the VR-side MSB jumped 76 mV. Cause: a series stack in moderate inversion weighs its segments' thresholds like a logarithm of their spread, not a length-weighted mean, and the section's two options differ by about 100 mV, far more than nUt. With the bits split between the two sides (each bit's sections half on each), the steps ran from 2.5 to 30 mV. Fix: one whole stack per level, chosen one-hot. A stack's segments all have one length, so at equal W/L its gate voltage is a smooth function of that length alone (W/L exact to 0.2 %: stacks of 27 and 28 segments of 0.20 µm differ by 0.6 mV). Code = 8c + k: eight fine stacks on the VR side, four coarse ones about eight steps apart on the VREF side. Each stack mixes two lengths 10 nm apart (`lawmote/vtrim.py`): their local thresholds differ by far less than nUt, so the mix interpolates linearly.
 - **Stacks chosen through their sources loaded VR.** First selection: every stack's gate on its input, and its source reaching the tail through three NMOS switches (three on each side, so that the drops cancel). `signoff sim … settle --schematic` at tt took 3.2 µs, and 4.2 µs at −20 °C, against 1.3–1.6 µs before. Cause: each unselected stack's floating source rose to x1, and its channel inverted as VR rose, adding about 1 pF to VR (145 nA charges it). Fix: selection through the gates. NMOS pass trees take VR or VFB to the chosen stack's gate, every other gate is held at VSS, and every source is on the tail: 1.84 µs at tt (schematic). The pass devices were thought too weak at mid-rail (0.49 V of gate drive at ss, −20 °C), but the chosen gate follows VR within 1 mV there (extracted, settle run at ss, −20 °C). They carry no DC current.
 - **The mid code starved the tail.** With code 16 untrimmed, the VR side used the fine stack of highest threshold. The tail node sat at 0.10 V when settled at tt, −20 °C, and settling took 2.45 µs (schematic). Fix: mid code 15 (VTRIM3..0 high, VTRIM4 low), whose VR-side stack has the lowest threshold: 1.94 µs at tt, −20 °C (schematic). VREF is 0.5975 V at tt, 27 °C.
-- **Steps at the coarse boundaries vary with the corner.** Between short segments (0.14–0.26 µm) the threshold difference hardly moves with corner. Between longer ones (0.28–0.45 µm, the fine set) it spreads 12 % wider at ss and 11 % narrower at ff. So each coarse jump less seven fine steps varies: the stack sweep predicted steps of 2.9–9.9 mV over the nine corner and temperature points, with the coarse stacks placed to centre each boundary. `make trim` (the `vtrim` bench on the schematics, 27 °C):
+- **Steps at the coarse boundaries vary with the corner.** Between short segments (0.14–0.26 µm) the threshold difference hardly moves with corner. Between longer ones (0.28–0.45 µm, the fine set) it spreads 12 % wider at ss and 11 % narrower at ff. So each coarse jump less seven fine steps varies: the stack sweep predicted steps of 2.9–9.9 mV over the nine corner and temperature points, with the coarse stacks placed to centre each boundary. the `vtrim` bench on the schematics, 27 °C, before landing:
 
   | corner | step min–max | below the mid code (code 0) | above it (code 31) | VREF at code 15 |
   |---|---|---|---|---|
@@ -177,12 +178,9 @@ The trim (`trim/README.md`) is designed and searched on the schematic in a confi
   | ff | 5.80–8.86 mV | −92.6 mV | +103.9 mV | 0.5377 V |
 
   Steps are in order, at most 10 mV, and reach 85 mV each way at every corner.
-- **The search (`trim_search`, `make trim`, schematics, one run a corner, no mismatch).** At tt it picked code 15: err27 2.58 mV, errt 5.99 mV. At ff it picked code 24: err27 2.04 mV, errt 7.65 mV. Both meet the project's 6 and 12 mV. At ss the transient picked code 7, 2.41 mV from 0.600 V. The temperature sweep at that code then took its operating point at −20 °C from ngspice's transient fallback, so the log check rejected the run. This is the ss problem below, and it occurs on the schematics too. Over 20 fixed-seed samples at tt (`signoff sim trim/lawmote_trim.toml trim_search --corner tt --schematic --at temp=27 --samples 20`, every run converged by Newton), the search picked codes 14 to 16. err27 was at worst 4.94 mV (mean 2.08) and errt at worst 8.23 mV (mean 4.34). The trimmed VREF at 27 °C had a sigma of 2.33 mV. Every sample met the 6 and 12 mV rows. The worst err27 is close to a whole half step. Cause: the mid code 15 sits on a coarse boundary (15 to 16 changes both stacks), where four stacks' mismatch adds to the step. A mid code inside a fine group would avoid that. The samples at ss and ff have not been run. Two attempts to lower the stacks' gate voltage made the corners' spread worse: W/L = 2 (5.4 µm over 2.7 µm) and W/L = 1 (2.7/2.7 µm), each placed the same way, gave boundary steps from −2 to 14 mV in stack sweeps. Both stay at W/L = 0.5.
-- **Open: DC operating points at ss, −20 °C.** In the trial, with every block extracted, the drift, line and stability benches and the model's sweep all ran at ss. In each, dynamic gmin, true gmin and source stepping failed, and ngspice fell back to a transient operating point, which the log check rejects (R24). Tried on the stability deck, all with the fallback: gminfactor 1.5, 2, 2.5, 3.5, 4, 5, 6 and 8; gminsteps=50; srcsteps 100 and 1000; itl1/itl2 of 5000; pivrel; rshunt of 1e10 to 1e13 (1e10 converged, but to VREF = 0.18 V); guesses on the 91 named nets at their settled values. Two removals from the extracted deck did not help either: the unselected stacks, and the pass trees (the chosen gates tied straight to the inputs). The untrimmed design also falls back at ss on its schematics but converges extracted (`signoff sim … stability --corner ss`, both runs today), so the fold the R24 note describes lies near. What works: a guess on every node at its value from a settled transient (417 nodes). Plain Newton then converges in 2 s with no stepping, and the phase margin is 76.5°. Fix to make: every DC and AC bench takes its operating point in two passes, a settled transient that writes a guess for every node, then the analysis. Continuation does not help either: a DC sweep of temperature from 85 °C downward (stability deck at ss, trial, extracted) converges at 85 °C by gmin stepping, then loses its branch between −10 and −15 °C, where every kind of stepping fails. Yet the settled transient at −20 °C is an operating point that Newton accepts. So the DC solution curve folds near −15 °C at ss, a point to understand before the benches are changed.
-- **Open: settling at ss, −20 °C.** In the trial, ip_settle on the whole extracted IP was 2.33 µs at ss, −20 °C (1.575 µs before), 1.49–2.33 µs over the nine points. The issue's budget is 0.3 µs more. Cause: the stacks' short segments put the VR side's gate voltage about 95 mV above the old 2/4 µm device (stack sweep at ss, −20 °C: 685 mV against about 590 mV). The tail node then sits at 0.14 V when settled (0.24 V before), and in triode while VR rises. Tried: tail 18 units instead of 15 gives 2.33 µs on the schematic (2.55 µs with 15), not enough. Left to try: the fine set on longer segments (that worsens the corner spread above), or a tail device that needs less headroom.
-- **Open: pass-tree leakage at ff, 85 °C.** On the buffer alone (trial, design run), VR lost 14.7 nA and VFB 10.3 nA into the trees: each off 0.5/0.5 µm pass device leaks about 4.7 nA at 0.5 V, not the 0.1 nA first assumed. That is about 5 mV on VR. Fix to make: short (0.13 µm) pass devices, which leak least in this kit, once their drive at ss, −20 °C is checked, or stacked off devices.
-- **Trial figures (not the product's).**
-  - Layout: buffer 36.4 × 48.78 µm (1776 µm²) and whole IP 110.25 × 76.68 µm (8454 µm², over the 6,000 µm² target). `signoff run` of lawmote_buf, lawmote_ip, lawmote_bias, lawmote_en and lawmote_ref gave SIGNOFF PASS, so DRC, LVS, the lef check and each block's row hold. buf_phase_margin was 76.9° at ss.
-  - Drift at the mid code, tt (schematic): 58.4 ppm/°C, against 41.0 before.
-  - The model at every code (schematic) met model_vref at tt, ss and ff: 0.98, 1.32 and 0.71 mV. It picked codes 15, 7 and 24 and predicted trimmed errors of 2.22, 3.00 and 1.70 mV at 27 °C and 5.04, 3.51 and 7.29 mV over temperature. At tt it gave a trimmed threshold error over wake cycles of 7.6 mV, against 22.0 mV untrimmed.
+- **The search on the schematics, before landing (`trim_search`, one run a corner, no mismatch).** At tt it picked code 15: err27 2.58 mV, errt 5.99 mV. At ff it picked code 24: err27 2.04 mV, errt 7.65 mV. Both meet the project's 6 and 12 mV. At ss the transient picked code 7, 2.41 mV from 0.600 V. The temperature sweep at that code then took its operating point at −20 °C from ngspice's transient fallback, so the log check rejected the run. This is the ss problem below, and it occurs on the schematics too. Over 20 fixed-seed samples at tt (`signoff sim trim/lawmote_trim.toml trim_search --corner tt --schematic --at temp=27 --samples 20`, every run converged by Newton), the search picked codes 14 to 16. err27 was at worst 4.94 mV (mean 2.08) and errt at worst 8.23 mV (mean 4.34). The trimmed VREF at 27 °C had a sigma of 2.33 mV. Every sample met the 6 and 12 mV rows. The worst err27 is close to a whole half step. Cause: the mid code 15 sits on a coarse boundary (15 to 16 changes both stacks), where four stacks' mismatch adds to the step. A mid code inside a fine group would avoid that. The samples at ss and ff have not been run. Two attempts to lower the stacks' gate voltage made the corners' spread worse: W/L = 2 (5.4 µm over 2.7 µm) and W/L = 1 (2.7/2.7 µm), each placed the same way, gave boundary steps from −2 to 14 mV in stack sweeps. Both stay at W/L = 0.5.
+- **DC operating points at ss, −20 °C (fixed).** In the trial, with every block extracted, the drift, line and stability benches and the model's sweep all ran at ss. In each, dynamic gmin, true gmin and source stepping failed, and ngspice fell back to a transient operating point, which the log check rejects (R24). Tried on the stability deck, all with the fallback: gminfactor 1.5, 2, 2.5, 3.5, 4, 5, 6 and 8; gminsteps=50; srcsteps 100 and 1000; itl1/itl2 of 5000; pivrel; rshunt of 1e10 to 1e13 (1e10 converged, but to VREF = 0.18 V); guesses on the 91 named nets at their settled values. Two removals from the extracted deck did not help either: the unselected stacks, and the pass trees (the chosen gates tied straight to the inputs). The untrimmed design also falls back at ss on its schematics but converges extracted (`signoff sim … stability --corner ss`, both runs today), so the fold the R24 note describes lies near. What works: a guess on every node at its value from a settled transient (417 nodes). Plain Newton then converges in 2 s with no stepping, and the phase margin is 76.5°. Fix (made): every DC and AC bench takes its operating point in two passes, a settled transient that writes a guess for every node, then the analysis (`lawmote/settled.py`; "Bench and measurement"). Continuation does not help either: a DC sweep of temperature from 85 °C downward (stability deck at ss, trial, extracted) converges at 85 °C by gmin stepping, then loses its branch between −10 and −15 °C, where every kind of stepping fails. Yet the settled transient at −20 °C is an operating point that Newton accepts. So the DC solution curve, as ngspice follows it, is lost near −15 °C at ss; the two-pass sweeps now start at −20 °C from the settled guesses and follow the curve upward, and converge at every corner.
+- **Settling at ss: the budget of 0.3 µs more is missed** (the settle row, ≤ 3 µs, holds). In the trial, ip_settle on the whole extracted IP took 2.33 µs at ss, −20 °C, against 1.575 µs untrimmed, and the other ss temperatures were over the budget too (1.78 and 1.52 µs against 1.30 and 1.18). First cause found: the stacks' short segments put the VR side's gate voltage about 95 mV above the old 2/4 µm device (stack sweep at ss, −20 °C: 685 mV against about 590 mV), and the tail node sits at 0.14 V when settled (0.24 V before). But a tail that needs less headroom does not help: a tail unit's current at 0.05 / 0.1 / 0.2 V is 68 / 81 / 87 % of its current at 0.4 V. Probing the IP run showed VR itself rising more slowly than untrimmed (0.467 V against 0.505 V at 2.6 µs): while the pair is still off, the upper input device's gate (32/4 µm, 128 µm²) is a plain load on VR, which the core charges with about 145 nA, and the higher gate voltage keeps the pair off longer. Attempts, each recorded: (1) tail 18 units instead of 15, 2.33 µs (schematic, from 2.55); (2) every stack at W/L = 1 (5.4/5.4 µm), 2.74 µs (schematic; twice the gate area); (3) the mid code's VR-side stack at a quarter of the area, 2.28 µs (schematic, VREF −10 mV); (4) the fine set on fewer, longer segments to lower the gate voltage: no table met steps of 1–10 mV at tt, ss and ff with a useful drop (2556 candidate stacks swept; each segment adds about 6.5 mV, and with few segments that spreads ±20–25 % between ss and ff); (5) the upper devices at the same W/L of 8 on a shorter length, less gate on VR. IP runs at ss, −20 / 27 / 85 °C against 1.875 / 1.603 / 1.477 µs allowed: 16/2 µm 1.916 / 1.648 / 1.529; 12/2 µm 1.886 / 1.626 / 1.514; 12/1.5 µm 1.850 / 1.599 / 1.492; 8/1 µm 1.796 / 1.563 / 1.472, within the budget. But the same gate damped VR's overshoot after EN: at ff, −20 °C (IP runs) VREF overshoots 2.26 % with 32/4 µm, 6.32 % with 16/2, 7.22 % with 12/1.5 and 7.94 % with 8/1 (the sign-off run with 8/1: 8.00 % at ff, −20 °C and 6.79 % at 27 °C), against the project's row of 5 % (settle_overshoot, review R13), which is not eased. So the upper devices stay 32/4 µm, the overshoot row keeps its margin (2.26 % against 4.41 % untrimmed), and the settling budget stays missed at ss: the figures are in the sign-off run and `signoff/pending` (row vtrim_settle_budget). Left to try: damping VR's overshoot by the start-up's injector (lawmote_ref, drawn) rather than by a load on VR, so that the upper devices can shrink.
+- **Pass-tree leakage at ff, 85 °C (fixed).** On the buffer alone (trial, design run), VR lost 14.7 nA and VFB 10.3 nA into the trees: each off 0.5/0.5 µm pass device leaks about 4.7 nA with 0.5 V across it and its source at 0 V (long lv NMOS have the lower threshold in this kit), not the 0.1 nA first assumed; about 5 mV on VR. Tried in a scratch deck: 0.15/0.13 µm pass devices leak 0.34 nA each, two stacked 0.14 nA, but the off hold-downs on the selected nodes still leave about 2 nA on VR. Fix: every hold-down holds its node at the tail node (0.12 V at ff, 85 °C) instead of VSS, so an unselected stack sits at VGS = 0 and every off pass device at VGS = −V(tail): the same device leaks 0.21 nA with its source at 0.1 V and 9 pA at 0.2 V. On the buffer alone (schematic, ff, 85 °C, 1.32 V, code 15) VR loses 0.081 nA and VFB 0.203 nA, and VR rises 5.5 mV to 0.4851 V. The buffer's own stability bench then fell back to a transient operating point at ff (holding only the coarse side at VSS still fell back; holding only the fine side converged but brought back 4.7 nA): it takes its operating point in two passes like the others now, and `signoff run signoff/lawmote_buf.toml` passes.
+- **Area (aim missed).** The trim's twelve stacks, their trees and the five inverters make the buffer 36.4 × 48.78 µm (1776 µm², 1005 µm² untrimmed) and the whole IP 110.25 × 76.68 µm = 8454 µm², over the architecture's aim of 6,000 µm² (not a row). Not attempted: folding the stacks into fewer, taller rows.
 - **KLayout temp folders (review R30).** Every KLayout run in the Makefile now gets its own TMPDIR, made and removed by the recipe. The kit's PCell library writes a fixed file into the temp folder while it loads, so parallel runs raced.
