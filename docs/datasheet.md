@@ -9,14 +9,16 @@ Every figure names its run and its source: **extracted** is a circuit simulated 
 
 ## Runs
 
-- `lawmote`: signoff run signoff/lawmote.toml (`build/signoff/lawmote`, values.csv of 2026-12-25 17:51 UTC); verdict PASS; lawmote_ref, lawmote_bias, lawmote_buf, lawmote_en, each from its extracted layout (capacitance); the files it read are unchanged in the checkout.
-- `lawmote_ip`: signoff run signoff/lawmote_ip.toml (`build/signoff/lawmote_ip`, values.csv of 2026-12-25 17:55 UTC); verdict PASS; lawmote from its extracted layout (capacitance) alone; the files it read are unchanged in the checkout.
-- `lawmote_ref`: signoff run signoff/lawmote_ref.toml (`build/signoff/lawmote_ref`, values.csv of 2026-12-25 17:56 UTC); verdict PASS; lawmote_ref from its extracted layout (capacitance) alone; the files it read are unchanged in the checkout.
-- `lawmote_buf`: signoff run signoff/lawmote_buf.toml (`build/signoff/lawmote_buf`, values.csv of 2026-12-25 17:53 UTC); verdict PASS; lawmote_buf from its extracted layout (capacitance) alone; the files it read are unchanged in the checkout.
-- `lawmote_bias`: signoff run signoff/lawmote_bias.toml (`build/signoff/lawmote_bias`, values.csv of 2026-12-25 17:53 UTC); verdict PASS; lawmote_bias from its extracted layout (capacitance) alone; the files it read are unchanged in the checkout.
-- `lawmote_en`: signoff run signoff/lawmote_en.toml (`build/signoff/lawmote_en`, values.csv of 2026-12-25 17:53 UTC); verdict PASS; lawmote_en from its extracted layout (capacitance) alone; the files it read are unchanged in the checkout.
-- The checkout's commit when this was generated: 5da5cf5 (a sign-off run records no commit; the inputs each run read are compared with the checkout above).
+- `lawmote`: signoff run signoff/lawmote.toml (`build/signoff/lawmote`, values.csv of 2026-12-26 03:19 UTC); verdict PASS; lawmote_ref, lawmote_bias, lawmote_buf, lawmote_en, each from its extracted layout (capacitance); the files it read are unchanged in the checkout.
+- `lawmote_ip`: signoff run signoff/lawmote_ip.toml (`build/signoff/lawmote_ip`, values.csv of 2026-12-26 03:31 UTC); verdict PASS; lawmote from its extracted layout (capacitance) alone; the files it read are unchanged in the checkout.
+- `lawmote_ref`: signoff run signoff/lawmote_ref.toml (`build/signoff/lawmote_ref`, values.csv of 2026-12-26 03:31 UTC); verdict PASS; lawmote_ref from its extracted layout (capacitance) alone; the files it read are unchanged in the checkout.
+- `lawmote_buf`: signoff run signoff/lawmote_buf.toml (`build/signoff/lawmote_buf`, values.csv of 2026-12-26 03:27 UTC); verdict PASS; lawmote_buf from its extracted layout (capacitance) alone; the files it read are unchanged in the checkout.
+- `lawmote_bias`: signoff run signoff/lawmote_bias.toml (`build/signoff/lawmote_bias`, values.csv of 2026-12-26 03:26 UTC); verdict PASS; lawmote_bias from its extracted layout (capacitance) alone; the files it read are unchanged in the checkout.
+- `lawmote_en`: signoff run signoff/lawmote_en.toml (`build/signoff/lawmote_en`, values.csv of 2026-12-26 03:27 UTC); verdict PASS; lawmote_en from its extracted layout (capacitance) alone; the files it read are unchanged in the checkout.
+- The checkout's commit when this was generated: e09a449 with uncommitted changes to docs/design-notes.md, docs/lawmote_layout.png, docs/review.md, signoff/pending (a sign-off run records no commit; the inputs each run read are compared with the checkout above).
 - The model at tt: `build/model/tt.json` (`make model CORNER=tt`), 1.2 V, duty 0.001.
+- The trim search's samples at ss: `make trim-samples CORNER=ss` has not been run here (no `build/trim/ss.json`).
+- The trim search's samples at ff: `make trim-samples CORNER=ff` has not been run here (no `build/trim/ff.json`).
 
 ## Pins (top cell `lawmote`, `netlist/lawmote.sp`)
 
@@ -25,6 +27,7 @@ Every figure names its run and its source: **extracted** is a circuit simulated 
 | VDD, VSS | supply | 1.08–1.32 V; VSS is the substrate |
 | EN | in, CMOS level | 1 = on; 0 powers every block down and pulls VREF to VSS |
 | TRIM2..TRIM0 | in, static | IBIAS = 50 nA·(4 + code)/8; code 4 (100) is nominal; every row is taken at code 4 (before trim) |
+| VTRIM4..VTRIM0 | in, static | VREF trim code = 8·c + k, 0..31: c = VTRIM4..VTRIM3 picks the coarse stack on the buffer's VREF side, k = VTRIM2..VTRIM0 the fine stack on its VR side; VREF rises with the code (section VREF trim); the mid code 15 (01111) is the untrimmed VREF, at which every locked row is taken |
 | VREF | out | buffered reference near 0.60 V, load up to 2 pF |
 | IBIAS | out | 50 nA sourced from VDD into a node held near 0.5 V (a consumer's NMOS diode; the benches use a 0.5 V source) |
 
@@ -47,36 +50,49 @@ Every locked row of the specification (`signoff/lawmote.limits.toml` and the dra
 
 | row | limit | tt, 27 °C | worst (where) | source | run | status |
 |---|---|---|---|---|---|---|
-| drift | ≤ 250 ppm/C | 40.97 | 109.3 (ff) | extracted | lawmote | met |
-| drift_typ (stretch) | ≤ 120 ppm/C | 40.97 | 40.97 (tt) | extracted | lawmote | met (stretch) |
-| settle | ≤ 3 us | 1.63 | 1.851 (ff temp=-20) | extracted | lawmote | met |
-| idd | ≤ 4 uA | 2.772 | 2.772 (tt) | extracted | lawmote | met |
-| line_reg | ≤ 60 mV/V | 9.791 | 10.39 (ff) | extracted | lawmote | met |
+| drift | ≤ 250 ppm/C | 65.4 | 134.1 (ff) | extracted | lawmote | met |
+| drift_typ (stretch) | ≤ 120 ppm/C | 65.4 | 65.4 (tt) | extracted | lawmote | met (stretch) |
+| settle | ≤ 3 us | 1.781 | 2.351 (ss temp=-20) | extracted | lawmote | met |
+| idd | ≤ 4 uA | 2.692 | 2.692 (tt) | extracted | lawmote | met |
+| line_reg | ≤ 60 mV/V | 8.671 | 9.28 (ff) | extracted | lawmote | met |
 | vref_sigma | ≤ 12 mV | 7.082 | 7.082 (tt, sigma of 50 samples) | extracted | lawmote | met |
 | ibias_typ | ≥ 45 and ≤ 55 nA | 48.21 | 48.21 (tt) | extracted | lawmote | met |
-| ibias_high | ≤ 75 nA | 48.21 | 50.76 (ff temp=-20) | extracted | lawmote | met |
+| ibias_high | ≤ 75 nA | 48.21 | 50.79 (ff temp=-20) | extracted | lawmote | met |
 | ibias_low | ≥ 29 nA | 48.21 | 44.67 (ss temp=85) | extracted | lawmote | met |
-| phase_margin | ≥ 50 deg | 85.97 | 85.4 (ff) | extracted | lawmote | met |
-| iddq_off (stretch) | ≤ 20 nA | –¹ | 11.13 (ff) | extracted | lawmote | met (stretch) |
-| vref_typ | ≥ 0.55 and ≤ 0.65 V | 0.5988 | 0.5988 (tt) | extracted | lawmote | met |
-| vref_corners | ≥ 0.5 and ≤ 0.7 V | 0.5988 | 0.5307 (ff temp=-20) | extracted | lawmote | met |
+| phase_margin | ≥ 50 deg | 86.08 | 76.69 (ss) | extracted | lawmote | met |
+| iddq_off (stretch) | ≤ 20 nA | –¹ | 13.21 (ff) | extracted | lawmote | met (stretch) |
+| vref_typ | ≥ 0.55 and ≤ 0.65 V | 0.5976 | 0.5976 (tt) | extracted | lawmote | met |
+| vref_corners | ≥ 0.5 and ≤ 0.7 V | 0.5976 | 0.5349 (ff temp=-20) | extracted | lawmote | met |
 | startup | ≤ 10 us | –¹ | 0 (tt temp=-20) | extracted | lawmote | met |
-| model_vref | ≤ 4 mV | 0.5855 | 1.793 (ff) | model | lawmote | met |
-| drift_alive (project row) | ≥ 29 nA | 45.55 | 44.67 (ss) | extracted | lawmote | met |
-| line_alive (project row) | ≥ 29 nA | 47.81 | 46.98 (ff) | extracted | lawmote | met |
+| model_vref | ≤ 4 mV | 0.9481 | 1.294 (ss) | model | lawmote | met |
+| drift_alive (project row) | ≥ 29 nA | 45.53 | 44.67 (ss) | extracted | lawmote | met |
+| line_alive (project row) | ≥ 29 nA | 47.81 | 46.95 (ff) | extracted | lawmote | met |
 | stability_alive (project row) | ≥ 29 nA | 48.21 | 47.61 (ff) | extracted | lawmote | met |
-| startup_vref (project row) | ≥ 0.5 and ≤ 0.7 V | –¹ | 0.5307 (ff temp=-20) | extracted | lawmote | met |
+| startup_vref (project row) | ≥ 0.5 and ≤ 0.7 V | –¹ | 0.535 (ff temp=-20) | extracted | lawmote | met |
 | startup_ibias (project row) | ≥ 29 nA | –¹ | 44.67 (ss temp=85) | extracted | lawmote | met |
-| model_alive (project row) | ≥ 29 nA | 45.55 | 44.67 (ss) | extracted | lawmote | met |
-| trim_step (project row) | ≥ 3 nA | 6.021 | 5.568 (ff) | extracted | lawmote | met |
+| model_alive (project row) | ≥ 29 nA | 45.53 | 44.67 (ss) | extracted | lawmote | met |
+| trim_step (project row) | ≥ 3 nA | 6.021 | 5.567 (ff) | extracted | lawmote | met |
 | settle_dead (project row) | ≤ 0 edges | 0 | 0 (tt temp=-20) | extracted | lawmote | met |
-| settle_overshoot (project row) | ≤ 5 % | 2.111 | 4.406 (ff temp=-20) | extracted | lawmote | met |
-| ip_settle | ≤ 3 us | 1.64 | 1.863 (ff temp=-20) | extracted | lawmote_ip | met |
+| settle_overshoot (project row) | ≤ 5 % | 1.312 | 2.525 (ff temp=27) | extracted | lawmote | met |
+| vtrim_order (project row) | ≥ 1 mV | 6.127 | 4.157 (ss temp=27) | extracted | lawmote | met |
+| vtrim_step (project row) | ≤ 10 mV | 7.104 | 8.863 (ff temp=27) | extracted | lawmote | met |
+| vtrim_reach_down (project row) | ≥ 85 mV | 98.45 | 92.61 (ff temp=27) | extracted | lawmote | met |
+| vtrim_reach_up (project row) | ≥ 85 mV | 106.3 | 101.6 (ss temp=27) | extracted | lawmote | met |
+| vtrim_alive (project row) | ≥ 29 nA | 48.21 | 47.38 (ss temp=27) | extracted | lawmote | met |
+| trim_err27 (project row) | ≤ 6 mV | 2.435 | 2.435 (tt temp=27) | extracted | lawmote | met |
+| trim_errt (project row) | ≤ 12 mV | 5.977 | 7.591 (ff temp=27) | extracted | lawmote | met |
+| trim_err27_samples (project row) | ≤ 6 mV | –² | 3.77 (tt temp=27 sample 8) | extracted | lawmote | met |
+| trim_errt_samples (project row) | ≤ 12 mV | –² | 6.653 (tt temp=27 sample 1) | extracted | lawmote | met |
+| trim_drift (project row) | ≤ 250 ppm/C | 65.4 | 200.1 (ff temp=27) | extracted | lawmote | met |
+| trim_drift_samples (project row) | ≤ 250 ppm/C | –² | 146.9 (tt temp=27 sample 15) | extracted | lawmote | met |
+| trim_same_part (project row) | ≤ 1 mV | 0.03521 | 0.04016 (ss temp=27) | extracted | lawmote | met |
+| trim_alive (project row) | ≥ 29 nA | 45.53 | 44.67 (ss temp=27) | extracted | lawmote | met |
+| ip_settle | ≤ 3 us | 1.792 | 2.343 (ss temp=-20) | extracted | lawmote_ip | met |
 | ip_settle_dead (project row) | ≤ 0 edges | 0 | 0 (tt temp=-20) | extracted | lawmote_ip | met |
 | vr_drift | ≤ 250 ppm/C | 48.32 | 116.6 (ff) | extracted | lawmote_ref | met |
 | ref_drift_alive (project row) | ≥ 0.25 uA | 0.5401 | 0.5318 (ss) | extracted | lawmote_ref | met |
-| buf_phase_margin | ≥ 50 deg | 86.58 | 86.22 (ff) | extracted | lawmote_buf | met |
-| buf_alive (project row) | ≥ 0.6 uA | 1.715 | 1.052 (ss) | extracted | lawmote_buf | met |
+| buf_phase_margin | ≥ 50 deg | 86.74 | 77.14 (ss) | extracted | lawmote_buf | met |
+| buf_alive (project row) | ≥ 0.6 uA | 1.636 | 0.9881 (ss) | extracted | lawmote_buf | met |
 | bias_ibias | ≥ 29 and ≤ 75 nA | 48.09 | 44.62 (ss temp=85) | extracted | lawmote_bias | met |
 | bias_alive (project row) | ≥ 0.25 uA | 0.8445 | 0.5318 (ss temp=-20) | extracted | lawmote_bias | met |
 | bias_settled (project row) | ≤ 0.5 nA | 0.00016 | 0.00033 (tt temp=-20) | extracted | lawmote_bias | met |
@@ -84,41 +100,46 @@ Every locked row of the specification (`signoff/lawmote.limits.toml` and the dra
 | en_off_levels (project row) | ≥ 95 % | 100 | 100 (ff) | extracted | lawmote_en | met |
 
 ¹ the row is not run at tt, 27 °C (its conditions are in its configuration).
+² every one of the row's 20 fixed-seed mismatch samples must hold it: one figure a sample, the worst beside it.
 
 ## Supply current and charge per wake over temperature
 
-From the settle bench of signoff run signoff/lawmote.toml (`build/signoff/lawmote`, values.csv of 2026-12-25 17:51 UTC), extracted: EN through 1 kΩ with a 1 ns edge, VREF into 2 pF, IBIAS into 0.5 V, TRIM at code 4. The on current excludes the delivered IBIAS; the charge is drawn from VDD over the 3 µs after the first EN edge, the delivered IBIAS included; the off current is taken before that edge.
+From the settle bench of signoff run signoff/lawmote.toml (`build/signoff/lawmote`, values.csv of 2026-12-26 03:19 UTC), extracted: EN through 1 kΩ with a 1 ns edge, VREF into 2 pF, IBIAS into 0.5 V, TRIM at code 4. The on current excludes the delivered IBIAS; the charge is drawn from VDD over the 3 µs after the first EN edge, the delivered IBIAS included; the off current is taken before that edge.
 
 | corner | temp (°C) | supply current, on (µA) | charge per wake, 3 µs (pC) | supply current, off (nA) | EN to 1 %, from off (µs) | after a 0.5 µs drop-out (µs) | overshoot (%) | dead edges |
 |---|---|---|---|---|---|---|---|---|
-| tt (1.2 V) | -20 | 1.798 | 9.00 | 0.29 | 1.746 | 1.823 | 1.84 | 0 |
-| tt (1.2 V) | 27 | 2.772 | 11.63 | 0.60 | 1.588 | 1.630 | 2.11 | 0 |
-| tt (1.2 V) | 85 | 4.150 | 15.21 | 3.44 | 1.465 | 1.499 | 2.08 | 0 |
-| ss (1.08 V) | -20 | 1.754 | 8.38 | 0.06 | 1.583 | 1.441 | 0.56 | 0 |
-| ss (1.08 V) | 27 | 2.689 | 10.82 | 0.14 | 1.308 | 1.185 | 0.79 | 0 |
-| ss (1.08 V) | 85 | 3.967 | 14.05 | 1.16 | 1.178 | 1.084 | 0.98 | 0 |
-| ff (1.32 V) | -20 | 1.920 | 9.71 | 1.15 | 1.835 | 1.851 | 4.41 | 0 |
-| ff (1.32 V) | 27 | 2.947 | 12.54 | 2.38 | 1.614 | 1.627 | 4.26 | 0 |
-| ff (1.32 V) | 85 | 4.579 | 16.76 | 11.13 | 1.371 | 1.387 | 3.16 | 0 |
+| tt (1.2 V) | -20 | 1.742 | 8.10 | 0.41 | 1.762 | 1.532 | 0.93 | 0 |
+| tt (1.2 V) | 27 | 2.692 | 10.68 | 0.69 | 1.344 | 1.781 | 1.31 | 0 |
+| tt (1.2 V) | 85 | 4.025 | 14.08 | 3.26 | 1.580 | 1.620 | 1.38 | 0 |
+| ss (1.08 V) | -20 | 1.691 | 7.41 | 0.08 | 2.351 | 2.096 | 0.61 | 0 |
+| ss (1.08 V) | 27 | 2.601 | 9.78 | 0.13 | 1.768 | 1.614 | 0.84 | 0 |
+| ss (1.08 V) | 85 | 3.843 | 12.86 | 0.83 | 1.505 | 1.402 | 0.99 | 0 |
+| ff (1.32 V) | -20 | 1.867 | 8.87 | 1.84 | 1.968 | 1.985 | 2.25 | 0 |
+| ff (1.32 V) | 27 | 2.871 | 11.66 | 3.28 | 1.720 | 1.726 | 2.52 | 0 |
+| ff (1.32 V) | 85 | 4.434 | 15.65 | 13.21 | 1.457 | 1.474 | 1.80 | 0 |
 
 The model at tt (`build/model/tt.json`, source: model), at duty 0.001:
 
 | figure | value | source |
 |---|---|---|
-| VREF at 27 °C | 0.5985 V | model |
+| VREF at 27 °C | 0.5979 V | model |
 | IBIAS at 27 °C, code 4 | 47.81 nA | model |
-| VREF σ from the kit's Pelgrom figures and the drawn areas | 6.05 mV | model |
-| VREF noise, integrated from `.noise` (an estimate: ngspice has no periodic noise analysis and its devices are silent in transient) | 314.9 µV rms | model |
-| average supply current at the duty cycle, worst of −20, 27 and 85 °C (charge per wake and off current from the settle bench) | 8.5 nA | model |
+| VREF σ from the kit's Pelgrom figures and the drawn areas | 6.07 mV | model |
+| VREF noise, integrated from `.noise` (an estimate: ngspice has no periodic noise analysis and its devices are silent in transient) | 321.8 µV rms | model |
+| average supply current at the duty cycle, worst of −20, 27 and 85 °C (charge per wake and off current from the settle bench) | 8.0 nA | model |
 | beside it: VREF σ of the transistors over 300 fixed seeds at tt (`docs/mismatch.md`, `make mismatch`) | 6.58 mV | extracted core |
-| wake.wake_to_wake_uv_rms | 289 | model |
-| wake.wander_uv_rms | 106.4 | model |
-| wake.noise_uv_rms | 308 | model |
+| wake.wake_to_wake_uv_rms | 295.6 | model |
+| wake.wander_uv_rms | 108.3 | model |
+| wake.noise_uv_rms | 314.9 | model |
 | wake.period_us | 3000 | model |
-| wake.static_spread_uv | 1721 | model |
-| wake.static_mismatch_3sigma_uv | 1.816e+04 | model |
-| wake.static_uv | 1.988e+04 | model |
-| wake.threshold_error_uv | 2.08e+04 | model |
+| wake.static_spread_uv | 2929 | model |
+| wake.static_mismatch_3sigma_uv | 1.821e+04 | model |
+| wake.static_uv | 2.114e+04 | model |
+| wake.threshold_error_uv | 2.208e+04 | model |
+| wake.static_trim_spread_uv | 5029 | model |
+| wake.static_trim_mismatch_3sigma_uv | 1723 | model |
+| wake.static_trim_uv | 6752 | model |
+| wake.threshold_error_trim_uv | 7697 | model |
 
 The wake entries are printed as the model file names them (`wake`): the wake-to-wake and wander parts are estimates from `.noise` (`bench/noise.sp`) at the duty above, each wake 3 µs on; the static part is the model's VREF spread over −20..85 °C at this corner plus 3 σ of mismatch. Runs: `signoff sim signoff/lawmote.toml model --corner tt --at vdd=1.2`; `signoff sim noise/lawmote_noise.toml noise --corner tt --at vdd=1.2`; `signoff sim signoff/lawmote.toml settle --corner tt --at vdd=1.2`.
 
@@ -126,30 +147,30 @@ The wake entries are printed as the model file names them (`wake`): the wake-to-
 
 ![vref](datasheet_vref_temp.png)
 
-VREF against temperature at each corner: solid, the drift bench's DC sweep in 1 °C steps (transistors, extracted, signoff run signoff/lawmote.toml (`build/signoff/lawmote`, values.csv of 2026-12-25 17:51 UTC)); dashed, the model's sweep; below, model minus transistors at the model bench's temperatures, with the row model_vref's limit of ±4 mV (source model; the model bench's transistors: whole circuit (lawmote_open, lawmote) on the sign-off's cells: lawmote_ref as $SIGNOFF_NETLIST gives it, DC sweep -20..85 C; the model: `lawmote/model.py`). Largest |model − transistors|: tt 0.59 mV, ss 1.10 mV, ff 1.79 mV.
+VREF against temperature at each corner: solid, the drift bench's DC sweep in 1 °C steps (transistors, extracted, signoff run signoff/lawmote.toml (`build/signoff/lawmote`, values.csv of 2026-12-26 03:19 UTC)); dashed, the model's sweep; below, model minus transistors at the model bench's temperatures, with the row model_vref's limit of ±4 mV (source model; the model bench's transistors: whole circuit (lawmote_open, lawmote) on the sign-off's cells: lawmote_ref as $SIGNOFF_NETLIST gives it, DC sweep -20..85 C from a settled transient, at the mid trim code; the model: `lawmote/model.py`). Largest |model − transistors|: tt 0.95 mV, ss 1.29 mV, ff 0.89 mV.
 
 | temp (°C) | tt model (mV) | tt transistors (mV) | tt VR model (mV) | tt IBIAS model (nA) | ss model (mV) | ss transistors (mV) | ss VR model (mV) | ss IBIAS model (nA) | ff model (mV) | ff transistors (mV) | ff VR model (mV) | ff IBIAS model (nA) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| -20 | 596.8 | 596.4 | 536.0 | 50.06 | 663.5 | 662.4 | 592.5 | 49.11 | 530.3 | 530.7 | 479.3 | 50.48 |
-| -5 | 597.7 | 597.5 | 536.9 | 49.45 | 664.9 | 663.9 | 593.9 | 48.75 | 531.2 | 531.8 | 480.1 | 49.85 |
-| 10 | 598.2 | 598.3 | 537.5 | 48.71 | 665.9 | 665.0 | 594.9 | 48.16 | 531.7 | 532.6 | 480.7 | 49.10 |
-| 27 | 598.5 | 598.8 | 537.9 | 47.81 | 666.5 | 665.8 | 595.8 | 47.35 | 531.9 | 533.2 | 481.0 | 48.21 |
-| 40 | 598.6 | 598.9 | 538.1 | 47.11 | 666.8 | 666.2 | 596.1 | 46.71 | 532.3 | 533.5 | 481.5 | 47.61 |
-| 55 | 598.5 | 598.9 | 538.2 | 46.33 | 666.8 | 666.3 | 596.3 | 45.93 | 532.9 | 534.1 | 482.2 | 47.01 |
-| 70 | 598.1 | 598.7 | 538.1 | 45.57 | 666.6 | 666.0 | 596.3 | 45.17 | 533.6 | 535.2 | 483.2 | 46.51 |
-| 85 | 598.3 | 598.6 | 538.5 | 44.97 | 666.3 | 665.5 | 596.2 | 44.45 | 535.0 | 536.8 | 484.7 | 46.24 |
+| -20 | 595.0 | 594.0 | 536.0 | 50.06 | 653.3 | 652.0 | 592.5 | 49.11 | 535.3 | 534.9 | 479.3 | 50.48 |
+| -5 | 596.3 | 595.5 | 536.9 | 49.45 | 655.2 | 653.9 | 593.9 | 48.75 | 536.4 | 536.4 | 480.1 | 49.85 |
+| 10 | 597.3 | 596.7 | 537.5 | 48.71 | 656.6 | 655.5 | 594.9 | 48.16 | 537.4 | 537.5 | 480.7 | 49.10 |
+| 27 | 597.9 | 597.6 | 537.9 | 47.81 | 657.8 | 656.8 | 595.8 | 47.35 | 537.9 | 538.3 | 481.0 | 48.21 |
+| 40 | 598.1 | 597.9 | 538.1 | 47.11 | 658.3 | 657.4 | 596.1 | 46.71 | 538.6 | 538.9 | 481.5 | 47.61 |
+| 55 | 598.4 | 598.0 | 538.2 | 46.33 | 658.5 | 657.8 | 596.3 | 45.93 | 539.4 | 539.6 | 482.2 | 47.00 |
+| 70 | 598.2 | 598.0 | 538.1 | 45.57 | 658.6 | 657.8 | 596.3 | 45.17 | 540.3 | 540.8 | 483.1 | 46.49 |
+| 85 | 598.5 | 598.1 | 538.5 | 44.97 | 658.5 | 657.6 | 596.2 | 44.45 | 541.6 | 542.5 | 484.6 | 46.20 |
 
 ## Enable transient
 
 ![enable](datasheet_enable.png)
 
-VREF and the supply current after EN rises from the off state at 27 °C at each corner (settle bench, signoff run signoff/lawmote.toml (`build/signoff/lawmote`, values.csv of 2026-12-25 17:51 UTC), extracted); the dotted line is the settle row's 3 µs. Settling times at every temperature are in the table above.
+VREF and the supply current after EN rises from the off state at 27 °C at each corner (settle bench, signoff run signoff/lawmote.toml (`build/signoff/lawmote`, values.csv of 2026-12-26 03:19 UTC), extracted); the dotted line is the settle row's 3 µs. Settling times at every temperature are in the table above.
 
 ## Mismatch
 
 ![mismatch](datasheet_mismatch.png)
 
-- tt: 50 fixed-seed samples of the mismatch bench from the 50 samples of signoff run signoff/lawmote.toml (`build/signoff/lawmote`, values.csv of 2026-12-25 17:51 UTC) (`make mismatch` has not been run here), lawmote_ref, lawmote_bias, lawmote_buf, lawmote_en, each from its extracted layout (capacitance); VREF mean 602.0 mV, σ 7.08 mV (sample standard deviation, n − 1), least 582.1 mV, greatest 619.4 mV; source extracted.
+- tt: 50 fixed-seed samples of the mismatch bench from the 50 samples of signoff run signoff/lawmote.toml (`build/signoff/lawmote`, values.csv of 2026-12-26 03:19 UTC) (`make mismatch` has not been run here), lawmote_ref, lawmote_bias, lawmote_buf, lawmote_en, each from its extracted layout (capacitance); VREF mean 600.8 mV, σ 7.08 mV (sample standard deviation, n − 1), least 582.8 mV, greatest 614.2 mV; source extracted.
 - ss: `make mismatch CORNER=ss` has not been run here; no samples.
 - ff: `make mismatch CORNER=ff` has not been run here; no samples.
 - The row vref_sigma is judged on the sign-off's own 50 samples at tt (table above); `docs/mismatch.md` has each `make mismatch` run in full.
@@ -158,19 +179,72 @@ VREF and the supply current after EN rises from the off state at 27 °C at each 
 
 ![pm](datasheet_phase_margin.png)
 
-Loop phase margin and unity-gain frequency of the buffer with 2 pF at each corner (stability bench, loop opened at VFB, signoff run signoff/lawmote.toml (`build/signoff/lawmote`, values.csv of 2026-12-25 17:51 UTC), extracted); the dotted line is the row phase_margin's limit.
+Loop phase margin and unity-gain frequency of the buffer with 2 pF at each corner (stability bench, loop opened at VFB, signoff run signoff/lawmote.toml (`build/signoff/lawmote`, values.csv of 2026-12-26 03:19 UTC), extracted); the dotted line is the row phase_margin's limit.
 
 ## IBIAS over the trim codes
 
 ![trim](datasheet_ibias_trim.png)
 
-IBIAS into 0.5 V at each trim code, each held 3 µs and read over its last 0.5 µs (trim bench, signoff run signoff/lawmote.toml (`build/signoff/lawmote`, values.csv of 2026-12-25 17:51 UTC), extracted); dashed, the nominal 50 nA·(4 + code)/8.
+IBIAS into 0.5 V at each trim code, each held 3 µs and read over its last 0.5 µs (trim bench, signoff run signoff/lawmote.toml (`build/signoff/lawmote`, values.csv of 2026-12-26 03:19 UTC), extracted); dashed, the nominal 50 nA·(4 + code)/8.
 
 | corner | code 0 | code 1 | code 2 | code 3 | code 4 | code 5 | code 6 | code 7 |
 |---|---|---|---|---|---|---|---|---|
-| tt | 24.11 | 30.13 | 36.16 | 42.18 | 48.21 | 54.23 | 60.26 | 66.28 |
+| tt | 24.11 | 30.14 | 36.16 | 42.18 | 48.21 | 54.23 | 60.26 | 66.28 |
 | ss | 24.46 | 30.57 | 36.69 | 42.80 | 48.91 | 55.03 | 61.14 | 67.25 |
-| ff | 24.44 | 30.01 | 35.87 | 41.44 | 47.61 | 53.18 | 59.05 | 64.62 |
+| ff | 24.44 | 30.00 | 35.87 | 41.44 | 47.61 | 53.18 | 59.04 | 64.61 |
+
+## VREF trim
+
+The pins VTRIM4..VTRIM0 (static, CMOS levels) set the VREF trim code = 8·c + k, 0..31: c = VTRIM4..VTRIM3 selects one of four coarse input stacks on the buffer's VREF side, k = VTRIM2..VTRIM0 one of eight fine stacks on its VR side (`netlist/lawmote_buf.sp`, `lawmote/vtrim.py`). The stacks differ in threshold, not in W/L, so VREF rises with the code: 6.61 mV a step on average from code 0 to 31 at tt, 27 °C (vtrim bench). The mid code 15 (VTRIM3..VTRIM0 high, VTRIM4 low) gives the untrimmed VREF: every locked row of the specification is taken there. A part is trimmed at 27 °C by the code nearest 0.600 V, as the trim_search bench does it: a transient through every code picks the code, then a DC sweep over −20..85 °C at that code, on the same part.
+
+Per corner, at 27 °C and the corner's supply, from signoff run signoff/lawmote.toml (`build/signoff/lawmote`, values.csv of 2026-12-26 03:19 UTC): the steps, the reach below and above the mid code and VREF there from the vtrim bench (the figures and `print vr` of run.log in `build/signoff/lawmote/spec/vtrim/tt_temp_27/`, `build/signoff/lawmote/spec/vtrim/ss_temp_27/`, `build/signoff/lawmote/spec/vtrim/ff_temp_27/`, source extracted); the picked code, VREF at 27 °C at that code, err27 = |VREF − 0.600 V| there, errt = the largest |VREF − 0.600 V| over −20..85 °C and the box drift at that code from the trim_search bench (command.log and trim_sweep.raw in `build/signoff/lawmote/spec/trim_search/tt_temp_27/`, `build/signoff/lawmote/spec/trim_search/ss_temp_27/`, `build/signoff/lawmote/spec/trim_search/ff_temp_27/`, source extracted). The project's rows on these figures (vtrim_*, trim_*) and the run's verdicts are in the table of electrical characteristics.
+
+| corner | VREF at mid code 15, untrimmed (mV) | smallest step (mV) | largest step (mV) | reach below mid (mV) | reach above mid (mV) | picked code | trimmed VREF at 27 °C (mV) | err27 (mV) | errt (mV) | drift at the picked code (ppm/°C) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt (1.2 V, 27 °C) | 597.6 | 6.13 | 7.10 | 98.5 | 106.3 | 15 | 597.56 | 2.44 | 5.98 | 65.4 |
+| ss (1.08 V, 27 °C) | 656.8 | 4.16 | 7.33 | 102.6 | 101.6 | 7 | 602.34 | 2.34 | 3.10 | 69.5 |
+| ff (1.32 V, 27 °C) | 538.4 | 5.80 | 8.86 | 92.6 | 103.9 | 24 | 598.73 | 1.27 | 7.59 | 200.1 |
+
+![vtrim](datasheet_vref_trim_codes.png)
+
+VREF at each code at 27 °C (vtrim bench, extracted, signoff run signoff/lawmote.toml (`build/signoff/lawmote`, values.csv of 2026-12-26 03:19 UTC)), the code each corner's search picked starred (trim_search bench, extracted), the dotted line 0.600 V and the mid code; dashed, the model's VREF by code at 27 °C (`build/model/tt.json`, 1.2 V, source model). Below, each step from the code before, with the limits of the rows vtrim_step and vtrim_order.
+
+![trim_temp](datasheet_vref_trimmed_temp.png)
+
+VREF over −20..85 °C at the code each corner's search picked at 27 °C (trim_sweep.raw of the trim_search bench, extracted, signoff run signoff/lawmote.toml (`build/signoff/lawmote`, values.csv of 2026-12-26 03:19 UTC)), with 0.600 V ± 12 mV (row trim_errt); dashed, the model at its own code 15 (`build/model/tt.json`, source model).
+
+### Over mismatch samples
+
+The trim search on fixed-seed mismatch samples: each sample picks its own code. err27 and errt as above, in mV; the worst is the largest, σ the sample standard deviation (n − 1); the σ of the trimmed VREF is that of VREF at 27 °C at each sample's picked code (vref27_v). The rows trim_err27_samples and trim_errt_samples judge the samples at tt.
+
+| corner | samples | err27 worst / mean / σ (mV) | errt worst / mean / σ (mV) | σ of trimmed VREF at 27 °C (mV) | codes picked | drift at the picked code, worst (ppm/°C) | source |
+|---|---|---|---|---|---|---|---|
+| tt | 20 | 3.77 / 1.88 / 1.20 | 6.65 / 4.38 / 1.69 | 2.19 | 13..18 | 146.9 | extracted |
+| ss | not run here (`make trim-samples CORNER=ss`) | – | – | – | – | – | – |
+| ff | not run here (`make trim-samples CORNER=ff`) | – | – | – | – | – | – |
+
+- tt: 20 samples, the 20 fixed-seed samples of signoff run signoff/lawmote.toml (`build/signoff/lawmote`, values.csv of 2026-12-26 03:19 UTC), lawmote_ref, lawmote_bias, lawmote_buf, lawmote_en, each from its extracted layout (capacitance).
+- ss: `make trim-samples CORNER=ss` has not been run here (no `build/trim/ss.json`); no samples.
+- ff: `make trim-samples CORNER=ff` has not been run here (no `build/trim/ff.json`); no samples.
+
+![trim_samples](datasheet_trim_error.png)
+
+Above, VREF − 0.600 V at 27 °C after each sample's search (signed); below, the largest |VREF − 0.600 V| over −20..85 °C at its picked code; the dotted lines are the rows' limits (trim_search bench, extracted; the runs listed above).
+
+### The model
+
+The model's own trim at tt (`build/model/tt.json`, `make model CORNER=tt`, 1.2 V, duty 0.001; `lawmote/model.py` report()): the code nearest 0.600 V at 27 °C on its VREF by code, and what that trim leaves. The threshold error is the one a supervisor sees over wake cycles (the wake entries above).
+
+| figure | value | source |
+|---|---|---|
+| the model's code, nearest 0.600 V at 27 °C | 15 | model |
+| \|VREF − 0.600 V\| at 27 °C at that code (err27) | 2.10 mV | model |
+| largest \|VREF − 0.600 V\| over the model's temperatures at that code (errt) | 5.03 mV | model |
+| σ of mismatch in VREF(T) − VREF(27 °C), what a 27 °C trim leaves | -20 °C 0.41 mV; 85 °C 0.57 mV | model |
+| static error about 0.600 V, trimmed (spread + 3 σ of that change) | 6752 µV | model |
+| static error about VREF(27 °C), untrimmed (spread + 3 σ of mismatch) | 21136 µV | model |
+| threshold error over wake cycles, trimmed (static + 3 × wake noise) | 7697 µV | model |
+| threshold error over wake cycles, untrimmed | 22081 µV | model |
 
 ## Layout
 
@@ -180,16 +254,20 @@ The whole IP, the top cell `lawmote` assembled by `layout/lawmote.py` from the f
 
 | cell | area | DRC | LVS | LEF | run |
 |---|---|---|---|---|---|
-| lawmote | 5675 µm² | pass | pass | pass | signoff run signoff/lawmote_ip.toml (`build/signoff/lawmote_ip`, values.csv of 2026-12-25 17:55 UTC) |
-| lawmote_ref | 1875 µm² | pass | pass | n/a | signoff run signoff/lawmote_ref.toml (`build/signoff/lawmote_ref`, values.csv of 2026-12-25 17:56 UTC) |
-| lawmote_buf | 1004 µm² | pass | pass | n/a | signoff run signoff/lawmote_buf.toml (`build/signoff/lawmote_buf`, values.csv of 2026-12-25 17:53 UTC) |
-| lawmote_bias | 847 µm² | pass | pass | n/a | signoff run signoff/lawmote_bias.toml (`build/signoff/lawmote_bias`, values.csv of 2026-12-25 17:53 UTC) |
-| lawmote_en | 42 µm² | pass | pass | n/a | signoff run signoff/lawmote_en.toml (`build/signoff/lawmote_en`, values.csv of 2026-12-25 17:53 UTC) |
+| lawmote | 8454 µm² | pass | pass | pass | signoff run signoff/lawmote_ip.toml (`build/signoff/lawmote_ip`, values.csv of 2026-12-26 03:31 UTC) |
+| lawmote_ref | 1875 µm² | pass | pass | n/a | signoff run signoff/lawmote_ref.toml (`build/signoff/lawmote_ref`, values.csv of 2026-12-26 03:31 UTC) |
+| lawmote_buf | 1776 µm² | pass | pass | n/a | signoff run signoff/lawmote_buf.toml (`build/signoff/lawmote_buf`, values.csv of 2026-12-26 03:27 UTC) |
+| lawmote_bias | 847 µm² | pass | pass | n/a | signoff run signoff/lawmote_bias.toml (`build/signoff/lawmote_bias`, values.csv of 2026-12-26 03:26 UTC) |
+| lawmote_en | 42 µm² | pass | pass | n/a | signoff run signoff/lawmote_en.toml (`build/signoff/lawmote_en`, values.csv of 2026-12-26 03:27 UTC) |
 
 ## Open items
 
 `signoff/pending` at generation (what is not met or not built; Lawmote is not signed off while anything stands here):
 
 ```
-vref_trim  not built: static VREF trim pins, the trim search over corners and mismatch, its rows, the model's trimmed threshold error and the trim drawn (review R26, R27, R28 have no test or run yet)
+vtrim_settle_budget  the trim's budget of at most 0.3 us more settling is missed at ss, -20 and 27 C: ip_settle on the whole extracted IP takes 2.34 / 1.76 / 1.71 us at ss, -20 / 27 / 85 C against 1.57 / 1.30 / 1.42 us untrimmed (tt and ff within 0.15 us; the settle row, at most 3 us, holds); the upper input devices' gate on VR slows its rise, and the sizes that met the budget (8/1 um) overshoot 6.3-7.9 % at ff, -20 C against the 5 % row settle_overshoot, which is not eased; five attempts in docs/design-notes.md, "VREF trim"
+trim_samples_ss_ff  the trim search over 100 fixed-seed samples at ss and at ff (make trim-samples, into docs/trim.md) has not been run; CI runs 20 samples at tt (rows trim_*_samples)
+vtrim_tempco_ss_ff  each code's temperature coefficient (make vtrim-tempco, 32 runs a corner) was run at tt only (docs/design-notes.md, "VREF trim"); not run at ss and ff. CI holds the drift at the code the search picks at each corner and sample (rows trim_drift, trim_drift_samples)
+vtrim_iddq_budget  the trim's budget of at most 2 nA more power-down current at ff, 85 C is missed by 0.08 nA: iddq_off 13.21 nA against 11.13 nA untrimmed (the stretch row, at most 20 nA, holds); the trees' holds on the tail node add about 0.26 nA while off (docs/design-notes.md, "VREF trim"); no attempt made yet
+ci_time  CI took longer than its aim of 30 minutes on 8 cores: the whole .ci/run took 2332 s on a fresh clone, signoff run signoff/lawmote.toml alone 1973 s, most of it the trim search's 20 samples at tt, each a 99 us transient through every code; no faster search that still steps every code has been found (a k-major order with 1 us windows misread the codes at ss)
 ```

@@ -77,6 +77,7 @@ Each design failure met, its cause and its fix. Figures are from ngspice on the 
 - **Runs stopped with "timestep too small" at the EN edge** (node "en"): 2 of 50 mismatch samples with a 5 ns step, later the trim bench at tt. Cause: EN (and the TRIM pins) had only the 1 kohm source and a few fF of small gates, a node with a 1 ps time constant. Fix: the 1 ns step in the mismatch deck, and the pins' own wires as the kit's cparasitic (10 fF on EN and on each TRIM pin, in the top cell, like the other inter-block nets).
 - **The planted start-up fault gave no figure, so it caught nothing.** A dead core makes the settling finder raise (final value outside the window), which the sign-off counts as a run that could not measure, not as a failed row. Fix: the benches' post scripts pass `--dead-as-span`, so a dead edge reports its segment's length (a lower bound, 13.5–30 µs, above every limit) and counts in `dead_edges`; the library function still raises. The fault is now caught by spec:startup at every corner.
 - **DC operating points need ngspice's fallbacks** (the sign-off's note, then a failed run once the VREF trim was in). The drift, line and stability decks' operating points did not converge by plain Newton iteration from the few nodesets given; ngspice reached them by gmin or source stepping or, at ss, −20 °C, its transient fallback, and with the trim's pass trees every kind of stepping failed there (section "VREF trim"). Cause: Newton from guesses on a few named nets cannot place the hundreds of inner nodes between off devices (stacked power-down pairs, the stacks' segments, the pass trees), which see 1e-14 S or less. Fix (review R24): every DC and AC bench takes its operating point in two passes (`lawmote/settled.py`, the benches' command): a settle transient of the same deck, EN rising at 1 µs, stopped at 6 µs, whose every node voltage ngspice's `wrnodev` writes; then the deck's own analysis with those voltages as `.nodeset` guesses, which ngspice releases before Newton finishes on the circuit alone. The stability deck at ss, −20 °C (trimmed IP, extracted) then converges by plain Newton in about 2 s, where it had spent 6.4 minutes failing. Both passes read the sign-off's one header and netlist, so a mismatch sample is the same part in both. Two stimulus details failed first: a 20 ns step with EN rising over 0.1 µs, and a 10 ns step with EN rising over 1 µs, each stopped with "timestep too small" on node en at some corner (stability tt; drift, line and the model at ff; 8 of 20 trim samples at tt); the settle bench's own stimulus (a 1 ns edge, a 2 ns step) runs at every corner. The line bench's first sweep point at 1.08 V fell back to the transient operating point at ff when the guesses came from 1.32 V: the settle pass now runs at the sweep's first supply (`--settle-alter "vdd dc=1.08"`), and the drift, trim and model sweeps settle at their first temperature, −20 °C. The project rows drift_alive, line_alive and stability_alive (IBIAS ≥ 29 nA over each sweep) still show that every operating point is the running one.
+- **CI over 30 minutes with the trim search's samples** (open, `signoff/pending`, ci_time). The search's scan is a 99 µs transient through all 32 codes at a 4 ns step (about 200 s a run, 23 runs a sign-off). Tried, each on scratch copies of the decks: windows of 2 µs instead of 3 (vtrim at ss: code 31 read 20 mV high, VR not yet recovered from the newly selected stack's charge); codes in k-major order with 1 µs windows after a coarse change only (ss: code 31 read 87 mV high); a 20 ns step with 50 ns code edges and 1 pF on EN (stopped with "timestep too small" at tt and ff). The scans' EN edge is 10 ns: with 1 ns one of the 20 tt samples (seed 14) stopped with "timestep too small" 85 ns after it (the same deck with a 10 ns or 100 ns edge, or a 2 ns step, runs).
 - **The start-up bench's first operating point at ss, −20 °C came from the transient fallback** (the sign-off's note, with the trim's trees in). At t = 0 the supply ramp is at 0 V, where no device conducts and every node floats. Fix: the run starts from every node at 0 V (`uic`), which is that state.
 
 ## Drift attempts
@@ -182,5 +183,28 @@ The trim (pins VTRIM4..VTRIM0, code = 8c + k; `netlist/lawmote_buf.sp`, stacks i
 - **DC operating points at ss, −20 °C (fixed).** In the trial, with every block extracted, the drift, line and stability benches and the model's sweep all ran at ss. In each, dynamic gmin, true gmin and source stepping failed, and ngspice fell back to a transient operating point, which the log check rejects (R24). Tried on the stability deck, all with the fallback: gminfactor 1.5, 2, 2.5, 3.5, 4, 5, 6 and 8; gminsteps=50; srcsteps 100 and 1000; itl1/itl2 of 5000; pivrel; rshunt of 1e10 to 1e13 (1e10 converged, but to VREF = 0.18 V); guesses on the 91 named nets at their settled values. Two removals from the extracted deck did not help either: the unselected stacks, and the pass trees (the chosen gates tied straight to the inputs). The untrimmed design also falls back at ss on its schematics but converges extracted (`signoff sim … stability --corner ss`, both runs today), so the fold the R24 note describes lies near. What works: a guess on every node at its value from a settled transient (417 nodes). Plain Newton then converges in 2 s with no stepping, and the phase margin is 76.5°. Fix (made): every DC and AC bench takes its operating point in two passes, a settled transient that writes a guess for every node, then the analysis (`lawmote/settled.py`; "Bench and measurement"). Continuation does not help either: a DC sweep of temperature from 85 °C downward (stability deck at ss, trial, extracted) converges at 85 °C by gmin stepping, then loses its branch between −10 and −15 °C, where every kind of stepping fails. Yet the settled transient at −20 °C is an operating point that Newton accepts. So the DC solution curve, as ngspice follows it, is lost near −15 °C at ss; the two-pass sweeps now start at −20 °C from the settled guesses and follow the curve upward, and converge at every corner.
 - **Settling at ss: the budget of 0.3 µs more is missed** (the settle row, ≤ 3 µs, holds). In the trial, ip_settle on the whole extracted IP took 2.33 µs at ss, −20 °C, against 1.575 µs untrimmed, and the other ss temperatures were over the budget too (1.78 and 1.52 µs against 1.30 and 1.18). First cause found: the stacks' short segments put the VR side's gate voltage about 95 mV above the old 2/4 µm device (stack sweep at ss, −20 °C: 685 mV against about 590 mV), and the tail node sits at 0.14 V when settled (0.24 V before). But a tail that needs less headroom does not help: a tail unit's current at 0.05 / 0.1 / 0.2 V is 68 / 81 / 87 % of its current at 0.4 V. Probing the IP run showed VR itself rising more slowly than untrimmed (0.467 V against 0.505 V at 2.6 µs): while the pair is still off, the upper input device's gate (32/4 µm, 128 µm²) is a plain load on VR, which the core charges with about 145 nA, and the higher gate voltage keeps the pair off longer. Attempts, each recorded: (1) tail 18 units instead of 15, 2.33 µs (schematic, from 2.55); (2) every stack at W/L = 1 (5.4/5.4 µm), 2.74 µs (schematic; twice the gate area); (3) the mid code's VR-side stack at a quarter of the area, 2.28 µs (schematic, VREF −10 mV); (4) the fine set on fewer, longer segments to lower the gate voltage: no table met steps of 1–10 mV at tt, ss and ff with a useful drop (2556 candidate stacks swept; each segment adds about 6.5 mV, and with few segments that spreads ±20–25 % between ss and ff); (5) the upper devices at the same W/L of 8 on a shorter length, less gate on VR. IP runs at ss, −20 / 27 / 85 °C against 1.875 / 1.603 / 1.477 µs allowed: 16/2 µm 1.916 / 1.648 / 1.529; 12/2 µm 1.886 / 1.626 / 1.514; 12/1.5 µm 1.850 / 1.599 / 1.492; 8/1 µm 1.796 / 1.563 / 1.472, within the budget. But the same gate damped VR's overshoot after EN: at ff, −20 °C (IP runs) VREF overshoots 2.26 % with 32/4 µm, 6.32 % with 16/2, 7.22 % with 12/1.5 and 7.94 % with 8/1 (the sign-off run with 8/1: 8.00 % at ff, −20 °C and 6.79 % at 27 °C), against the project's row of 5 % (settle_overshoot, review R13), which is not eased. So the upper devices stay 32/4 µm, the overshoot row keeps its margin (2.26 % against 4.41 % untrimmed), and the settling budget stays missed at ss: the figures are in the sign-off run and `signoff/pending` (row vtrim_settle_budget). Left to try: damping VR's overshoot by the start-up's injector (lawmote_ref, drawn) rather than by a load on VR, so that the upper devices can shrink.
 - **Pass-tree leakage at ff, 85 °C (fixed).** On the buffer alone (trial, design run), VR lost 14.7 nA and VFB 10.3 nA into the trees: each off 0.5/0.5 µm pass device leaks about 4.7 nA with 0.5 V across it and its source at 0 V (long lv NMOS have the lower threshold in this kit), not the 0.1 nA first assumed; about 5 mV on VR. Tried in a scratch deck: 0.15/0.13 µm pass devices leak 0.34 nA each, two stacked 0.14 nA, but the off hold-downs on the selected nodes still leave about 2 nA on VR. Fix: every hold-down holds its node at the tail node (0.12 V at ff, 85 °C) instead of VSS, so an unselected stack sits at VGS = 0 and every off pass device at VGS = −V(tail): the same device leaks 0.21 nA with its source at 0.1 V and 9 pA at 0.2 V. On the buffer alone (schematic, ff, 85 °C, 1.32 V, code 15) VR loses 0.081 nA and VFB 0.203 nA, and VR rises 5.5 mV to 0.4851 V. The buffer's own stability bench then fell back to a transient operating point at ff (holding only the coarse side at VSS still fell back; holding only the fine side converged but brought back 4.7 nA): it takes its operating point in two passes like the others now, and `signoff run signoff/lawmote_buf.toml` passes.
+- **Each code's temperature coefficient (review R27).** `make vtrim-tempco CORNER=tt` (`tempco/lawmote_tempco.toml`, one run a code, the whole circuit on the extracted leaves, VREF swept −20..85 °C from a settle pass at −20 °C; box drift as the drift bench's extractor), at tt:
+
+  | code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
+  |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+  | ppm/°C | 50.1 | 51.6 | 52.4 | 54.9 | 55.0 | 55.4 | 55.5 | 56.3 | 60.7 | 61.9 | 62.5 | 64.7 | 64.7 | 64.9 | 64.9 | 65.4 |
+  | VREF 27 °C (V) | 0.4991 | 0.5061 | 0.5123 | 0.5187 | 0.5256 | 0.5318 | 0.5383 | 0.5451 | 0.5515 | 0.5585 | 0.5647 | 0.5711 | 0.5780 | 0.5842 | 0.5908 | 0.5976 |
+
+  | code | 16 | 17 | 18 | 19 | 20 | 21 | 22 | 23 | 24 | 25 | 26 | 27 | 28 | 29 | 30 | 31 |
+  |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+  | ppm/°C | 91.4 | 92.2 | 92.5 | 94.2 | 94.0 | 93.8 | 93.5 | 93.6 | 137.6 | 137.9 | 137.9 | 139.1 | 138.4 | 137.8 | 137.1 | 136.7 |
+  | VREF 27 °C (V) | 0.6045 | 0.6116 | 0.6178 | 0.6242 | 0.6311 | 0.6374 | 0.6440 | 0.6508 | 0.6577 | 0.6648 | 0.6710 | 0.6774 | 0.6843 | 0.6906 | 0.6971 | 0.7039 |
+
+  Every code holds the drift row (≤ 250 ppm/°C). The fine stacks (VR side, k) move the drift by 1–6 ppm/°C across their eight codes, but each coarse stack (VREF side, c) adds 30–45 ppm/°C: the coarse stacks' segments are the shortest (0.14–0.26 µm), where the halo's threshold difference is not flat in temperature, so "a threshold difference at equal W/L keeps the drift" holds for the fine set and only roughly for the coarse one. The drift at tt's own mid code stays within the stretch row (≤ 120 ppm/°C); codes 24–31 exceed it there, but a tt part picks codes 13–18 (the samples), and the code a part picks at ss or ff sits where its VREF needs it: the rows trim_drift and trim_drift_samples hold the drift at every picked code in the sign-off run. Not run at ss and ff (`signoff/pending`, vtrim_tempco_ss_ff).
 - **Area (aim missed).** The trim's twelve stacks, their trees and the five inverters make the buffer 36.4 × 48.78 µm (1776 µm², 1005 µm² untrimmed) and the whole IP 110.25 × 76.68 µm = 8454 µm², over the architecture's aim of 6,000 µm² (not a row). Not attempted: folding the stacks into fewer, taller rows.
+- **Figures with the trim in, and what it costs** (sign-off run: `.ci/run` on a fresh clone of e09a449; every row at the mid code 15, extracted leaves; untrimmed figures from the last sign-off before the trim, the README's table of 5da5cf5).
+  - Supply current at tt, 27 °C: 2.692 µA (2.772 untrimmed): within the budget of 0.3 µA more.
+  - Power-down current at ff, 85 °C (iddq_off, stretch): 13.21 nA (11.13 untrimmed), 2.08 nA more against the budget of 2 nA: missed by 0.08 nA (`signoff/pending`, vtrim_iddq_budget). It was 12.95 nA in the trial, with the trees' holds on VSS; the holds on the tail node, which cut the enabled leakage from VR (section above), add about 0.26 nA when off. Not attempted: stacking the five trim inverters' devices further, or holding the tail low while off.
+  - Settling: the settle row's worst is 2.35 µs at ss, −20 °C (1.85 µs at ff, −20 °C untrimmed; its margin under 3 µs falls from 1.15 to 0.65 µs, 43 %). ip_settle (lawmote_ip): 1.76 / 1.79 / 1.63 µs at tt, 2.34 / 1.76 / 1.71 at ss and 2.00 / 1.74 / 1.48 at ff, −20 / 27 / 85 °C, against 1.84 / 1.64 / 1.51, 1.57 / 1.30 / 1.42 and 1.86 / 1.64 / 1.40 untrimmed (IP runs of the untrimmed tree): the budget of 0.3 µs more is missed at ss, −20 and 27 °C (section above; `signoff/pending`, vtrim_settle_budget).
+  - Phase margin at ss: 76.7° (85.4–86.6° untrimmed at every corner; margin over 50° down 25 %): the VR side's pass tree and the chosen stack's gate add a pole on the input, and at ss the pass devices' drive is weakest; tt and ff stay at 86.1 and 86.9°.
+  - Drift at the mid code: 65.4 / 85.9 / 134.1 ppm/°C at tt / ss / ff (41.0 / 55.9 / 109.3 untrimmed; the locked row's margin under 250 ppm/°C falls by 12 / 15 / 18 %, and the stretch row's at tt from 79 to 55 ppm/°C). Cause: the mid code's coarse stack is of short segments, whose threshold difference is not flat in temperature (the table above), and at ff VR's hot rise is no longer offset by the 15 nA the trees drew from VR at 85 °C.
+  - Line regulation 8.67 / 7.77 / 9.28 mV/V (9.79 / 8.68 / 10.39 untrimmed); overshoot after enable at most 2.25 % (4.41 % untrimmed); IBIAS (48.21 nA at tt) and start-up unchanged; VREF at tt 0.5976 V (0.5988 untrimmed).
+  - Area: the whole IP 8454 µm² (5675 untrimmed; section above).
+  - The model (model bench, extracted leaves): model_vref 0.95 / 1.29 / 0.89 mV at tt / ss / ff; it picks codes 15 / 7 / 24, the codes the transistors' search picks (model's trimmed err27 2.10 / 3.02 / 0.96 mV and errt 5.03 / 3.60 / 7.21 mV, against the transistors' 2.44 / 2.34 / 1.27 and 5.98 / 3.10 / 7.59 mV).
+  - CI: the whole `.ci/run` took 2332 s (39 minutes), `signoff run signoff/lawmote.toml` 1973 s of it, over the aim of 30 minutes (`signoff/pending`, ci_time): the trim search's 20 samples at tt are each a 99 µs transient through every code (about 200 s) and a settle pass and sweep (about 35 s).
 - **KLayout temp folders (review R30).** Every KLayout run in the Makefile now gets its own TMPDIR, made and removed by the recipe. The kit's PCell library writes a fixed file into the temp folder while it loads, so parallel runs raced.

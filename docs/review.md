@@ -1,6 +1,6 @@
 # Lawmote review table
 
-One line for each finding of the design reviews (R1–R12 of the plan, R13–R18 of the first circuit, R19–R23 of the plan for the drawn block and the model, R24–R29 of the review of the model and the drawn reference and of the plan for the whole IP and the trim; R26–R28 belong to the VREF trim, which is under development outside the sign-off (`trim/README.md`); R30–R36 of the review of the whole IP drawn and of the plan for the chip-flow views and the fast wake), with the test or run that shows it and its result. "Sign-off run of the model" is `signoff run signoff/lawmote.toml` on 2026-12-25 with the model bench and the X-mirror fault in it (SIGNOFF PASS; its figures are in the README's table and `docs/datasheet.md`). "Sign-off run" is `signoff run signoff/lawmote.toml` on 2026-12-25 (last in `.ci/run` on a fresh clone of e1a3af5) with lawmote_ref simulated from its extracted layout and the bias bank, buffer and enable buffer from their schematics (the README's table); "drawn-block run" is `signoff run signoff/lawmote_ref.toml` on the same day. Rows R1–R12 first gave their results on the schematic; where the extracted figures differ they are given.
+One line for each finding of the design reviews (R1–R12 of the plan, R13–R18 of the first circuit, R19–R23 of the plan for the drawn block and the model, R24–R29 of the review of the model and the drawn reference and of the plan for the whole IP and the trim; R26–R28 belong to the VREF trim; R30–R36 of the review of the whole IP drawn and of the plan for the chip-flow views and the fast wake), with the test or run that shows it and its result. "Sign-off run of the model" is `signoff run signoff/lawmote.toml` on 2026-12-25 with the model bench and the X-mirror fault in it (SIGNOFF PASS; its figures are in the README's table and `docs/datasheet.md`). "Sign-off run" is `signoff run signoff/lawmote.toml` on 2026-12-25 (last in `.ci/run` on a fresh clone of e1a3af5) with lawmote_ref simulated from its extracted layout and the bias bank, buffer and enable buffer from their schematics (the README's table); "drawn-block run" is `signoff run signoff/lawmote_ref.toml` on the same day. Rows R1–R12 first gave their results on the schematic; where the extracted figures differ they are given.
 
 | id | finding | test or run that shows it | result |
 |---|---|---|---|
@@ -27,12 +27,12 @@ One line for each finding of the design reviews (R1–R12 of the plan, R13–R18
 | R21 | an X-mirror fault in the layout alone would fail LVS and lose inner names | the slip is made in `netlist/lawmote_vref.sp` (m=5 → 4) and in the layout script's array (one X unit fewer) alike; `signoff run signoff/lawmote_ref.toml --only drc,lvs` on a patched copy | DRC and LVS pass on the patched copy (area unchanged, 1874.6 µm²); the fault is caught by spec:model_vref, 17.2–18.6 mV (sign-off run of the model) |
 | R22 | dummies not on one rail fail LVS | every dummy in `layout/lawmote_ref.py` has gate and both diffusions on its rail, a contact on every segment of a dummy stack | LVS match (drawn-block run) |
 | R23 | CI never draws the layout | `make check` depends on the file target build/gds/lawmote_ref.gds (`make layout`, from the script); the GDS is never committed | `.ci/run` on a fresh clone of e1a3af5 with an empty HOME drew it (70.84 × 26.46 µm) before the sign-off: green in 918 s, lawmote_ref SIGNOFF PASS, lawmote SIGNOFF OPEN with only model_vref open |
-| R24 | operating points from ngspice's transient fallback | `lawmote.measure log` (the post script of drift, line, stability, ref_drift, buf_stability and the noise bench) now also fails a run whose log shows "Transient op started" (`tests/test_measure.py::test_transient_fallback_in_a_log_fails` on `tests/cases/transient_fallback_log.txt`, trimmed from the buffer bench's log at ss, and `::test_stepping_that_converges_is_no_fallback`); the drift and line decks set Newton's budget (`.option itl1=1000 itl2=1000`), the stability deck `itl1=1000 itl2=1000 gminfactor=3` (finer gmin steps; `srcsteps=200`, tried first, met tt, ss and ff but found no operating point at all at the crossings ff_cold and fs), the buffer's own bench its guesses on every surviving net and `reltol=1e-3` for its operating point, the model's sweep the drift deck's budget | no transient operating point at tt, ss or ff in drift, line, stability, ref_drift, buf_stability and the model's sweep (`signoff sim`, 2026-12-25; each log read), nor for drift, line and stability at the seven crossing corners of `crossings/lawmote_crossings.toml` (`signoff sim` of each, design runs; `make crossings` was not rerun); the sign-off's note is gone from every configuration (`.ci/run`); the figures are unchanged: drift 40.97 / 55.89 / 109.28 ppm/°C (40.99 / 55.89 / 109.28 before at tt / ss / ff), line 9.79 / 8.68 / 10.39 mV/V, pm 85.97 / 86.59 / 85.40° with the new wire loads. Plain Newton from the guesses alone still fails: gmin or source stepping completes it. The model's command bench does not yet fail on a fallback (not checked by its own code) |
+| R24 | operating points from ngspice's transient fallback | every DC and AC bench (drift, line, stability, buf_stability, the trim search's sweep, the model's sweep, and `vtrim_tempco`) takes its operating point in two passes, `lawmote/settled.py`: a settle transient of the same deck (EN rising at 1 µs, stopped at 6 µs) writes every node's voltage with `wrnodev`, and the analysis starts Newton from them as `.nodeset` guesses; the command fails a run whose log shows "Transient op started" or a guess on a missing node, as `lawmote.measure log` does for the decks (`tests/test_settled.py`: the guesses from a wrnodev file, a NaN or unread line fails, the deck's cells dropped and levels kept, the header's temperature alone changed, a fake ngspice log with the fallback fails, and two passes on a small circuit reach the same point; `tests/test_measure.py::test_transient_fallback_in_a_log_fails`); the start-up bench starts from every node at 0 V (`uic`), its supply being 0 V at t = 0 | no transient operating point in any run of the sign-off (`.ci/run` on a fresh clone of e09a449: SIGNOFF PASS in every configuration, no note of the fallback); before, with the VREF trim in, the stability bench at ss, −20 °C found no operating point at all after 6.4 minutes, and converges by plain Newton in about 2 s now. Drift 65.4 / 85.9 / 134.1 ppm/°C, line 8.67 / 7.77 / 9.28 mV/V, phase margin 86.1 / 76.7 / 86.9° at tt / ss / ff (the trimmed IP at its mid code). The corner crossings (`crossings/lawmote_crossings.toml`) were not rerun with the trim |
 | R25 | inter-block wire loads counted twice, or stale | `tools/wires.py` (`make wires`; `tests/test_wires.py`: known answers, the buffer's joined VFB/VREF, a negative rest taken as 0, missing or garbled netlists fail) writes `build/wires/lawmote_wires.sp`, each inter-block net's capacitance in the assembled top's extraction less the four leaves' own; `make check`, `bench`, `mismatch`, `crossings`, `model` and `datasheet` depend on it, and it on every GDS; only the models configuration's decks (settle, drift, line, mismatch, stability, startup, trim, noise, the model's circuit deck) attach it; `bench/ip_settle.sp` adds none | VGP: top 59.8 fF, leaves 47.9 fF (lawmote_ref's inner VGP wiring among them), wiring 11.9 fF; VR 15.6, ENI 17.3, ENB 18.6, VBN 20.3, VREF 2.4 fF (`make wires`, 2026-12-25). The models run beside the whole IP extracted as one: settle 1.82 against 1.84 µs at tt, −20 °C and 1.85 against 1.86 µs at ff, −20 °C; overshoot 4.41 against 4.40 % at ff, −20 °C (`signoff run signoff/lawmote.toml` and `signoff/lawmote_ip.toml`, 2026-12-25) |
 | R29 | make targets named only lawmote_ref.gds | every leaf GDS is a file target on its script and `layout/lawmote_draw.py`; the top's GDS and LEF on `layout/lawmote.py`, the helpers and the four leaves' GDS; the wire loads on every GDS; every simulating target on the wire loads; `make check` prints each configuration's time | `make bench` on a fresh clone (2026-12-25): the venv, the four leaves, the top, its LEF, the extractions and the wire loads built, then the settle bench at tt: 1 min 46 s, every row met |
-| R26 | the trim cannot land before it is drawn | the trim was integrated whole once (commit 90fbdc4: the buffer and the top redrawn with the VTRIM pins, every bench moved to them); there `signoff run` gave SIGNOFF PASS for lawmote_buf, lawmote_ip, lawmote_bias, lawmote_en and lawmote_ref (DRC, LVS, lef and each block's row), but the whole circuit's DC benches at ss fell back to a transient operating point, so it was taken back out whole: the product, its pins and `signoff/` are the untrimmed design, and the trim's schematic, benches and configuration live in `trim/` outside CI | open: the trim has not landed (`signoff/pending`, vref_trim); CI green without it (`.ci/run` on a fresh clone) |
-| R27 | a ratio trim of matched MOS devices breaks the drift | every trim stack has W/L = 0.50 within 0.8 % and differs only in segment length (`tests/test_vtrim.py::test_every_stack_has_the_same_ratio`); no DC load on the OTA's output (the pass trees drive gates only); stack sweeps over −20..85 °C (docs/design-notes.md, "VREF trim") | drift at the mid code 58.4 ppm/°C at tt on the schematic (41.0 before; `signoff sim` drift in the trial); each code's temperature coefficient and the drift at the codes the search picks are not run yet; the model's trimmed errors over temperature (trial, schematic): 5.04 / 3.51 / 7.29 mV at tt / ss / ff |
-| R28 | trim range against step | bench `trim/vtrim.sp` (every code at 27 °C) with the rows vtrim_order, vtrim_step, vtrim_reach_down and vtrim_reach_up in `trim/lawmote_trim.toml` (`make trim`) | on the schematics at 27 °C: steps 6.14–7.12 mV (tt), 3.88–9.31 mV (ss), 5.80–8.86 mV (ff), all in order and at most 10 mV; reach −98.5/+106.4, −102.6/+100.9, −92.6/+103.9 mV: met there; the search (`trim/trim_search.sp`) over 20 fixed-seed samples at tt: err27 ≤ 4.94 mV, errt ≤ 8.23 mV (rows 6 and 12 mV); at ss its temperature sweep's operating point came from the fallback (rejected); not yet on the extracted IP in the sign-off |
+| R26 | the trim cannot land before it is drawn | the trim's schematic (`netlist/lawmote_buf.sp`, stacks from `lawmote/vtrim.py`), the buffer's and the top's scripts (VTRIM4..VTRIM0 pins in the LEF) and every bench at the mid code land in one change; a first integration (commit 90fbdc4) was taken back out while DC operating points at ss failed, and came back with the fixes of R24 and the buffer's tree leakage | `.ci/run` on a fresh clone of e09a449: SIGNOFF PASS for lawmote (every row, the trim's rows and the trim fault vtrim_bits_exchanged caught by vtrim_order), lawmote_ip, lawmote_buf, lawmote_bias, lawmote_en and lawmote_ref (DRC, LVS, lef) |
+| R27 | a ratio trim of matched MOS devices breaks the drift | every trim stack has W/L = 0.50 within 0.8 % and differs only in segment length (`tests/test_vtrim.py::test_every_stack_has_the_same_ratio`); no DC load on the OTA's output (the pass trees drive gates only); the drift at every code (`make vtrim-tempco`, docs/design-notes.md) and at the code the search picks (rows trim_drift, trim_drift_samples) | every code at tt holds the drift row: 50.1–65.4 ppm/°C over codes 0–15, 91.4–94.2 over 16–23 and 136.7–139.1 over 24–31 (each coarse stack adds 30–45 ppm/°C: not flat for the shortest segments); at the picked codes 65.4 / 69.5 / 200.1 ppm/°C at tt / ss / ff and 34.7–146.9 over the 20 tt samples (sign-off run), all ≤ 250; `make vtrim-tempco` at ss and ff not run |
+| R28 | trim range against step | bench `vtrim` (every code at 27 °C) with the rows vtrim_order, vtrim_step, vtrim_reach_down and vtrim_reach_up; the search's rows trim_err27 and trim_errt at each corner and over 20 fixed-seed samples at tt | steps 6.13–7.10 mV (tt), 4.16–7.33 mV (ss), 5.80–8.86 mV (ff), in order and at most 10 mV; reach −98.5 / +106.3, −102.6 / +101.6, −92.6 / +103.9 mV from the mid code; trimmed err27 2.44 / 2.34 / 1.27 mV and errt 5.98 / 3.10 / 7.59 mV at tt / ss / ff; over the 20 tt samples err27 ≤ 3.77 mV (σ 1.20) and errt ≤ 6.65 mV (σ 1.69), codes 13–18 (sign-off run): met. The 100-sample searches at ss and ff were not run |
 | R30 | CI fails at random when two KLayout runs load the kit's PCells at once | every KLayout recipe in the Makefile runs with a temp folder of its own, made and removed by the recipe (`KLAYOUT_RUN`, `KLAYOUT_END`) | `make -j4 layout` on a fresh clone: see the closing record of this change; three fresh-clone CI runs in a row not run yet |
 | R31 | no chip flow can power Lawmote (supplies on Metal2 stubs under an obstruction of every layer) | open: Metal4 supply straps and a LEF as the kit's macros are not built | no test or run yet |
 | R32 | the start-up's arming MIM reaches Metal5 and TopMetal1 | open: not built | no test or run yet |
