@@ -333,38 +333,28 @@ def test_vtrim_missing_code_fails_naming_the_file(tmp_path):
         datasheet.vtrim_data(trim_run(root))
 
 
-def test_vtrim_blank_code_fails(tmp_path):
+VTRIM_LOG = "build/signoff/t/spec/vtrim/tt_temp_27.0/run.log"
+VTRIM_VALUES = "build/signoff/t/spec/values.csv"
+
+
+@pytest.mark.parametrize("path, old, new, match", [
+    # a blank cell in the `print vr` table
+    (VTRIM_LOG, "\t7.0150000000e-01\t", "\t\t", r"`print vr` gives '' at index 31, not a number"),
+    # a figure the bench prints is missing
+    (VTRIM_LOG, "range_up_mv = ", "range_up = ", r"vtrim/tt_temp_27.0: run.log and post.log print no range_up_mv"),
+    # a printed figure disagrees with the table
+    (VTRIM_LOG, "vref_mid_v = 5.971", "vref_mid_v = 5.981", r"vref_mid_v = 0.5981, but `print vr` gives 0.5971"),
+    # the folder is not the run's: values.csv disagrees with it
+    (VTRIM_VALUES, "vtrim_step,ss temp=27.0,6.9,", "vtrim_step,ss temp=27.0,7.4,",
+     r"values.csv gives row vtrim_step = 7.4 at ss: the folder is not the run's"),
+    # a row of the run is missing from values.csv
+    (VTRIM_VALUES, "vtrim_reach_up,ss temp=27.0,104.4,mV,schematic\n", "",
+     r"values.csv: no figure for row vtrim_reach_up at ss temp=27"),
+])
+def test_vtrim_bad_input_fails(tmp_path, path, old, new, match):
     root = trim_tree(tmp_path)
-    edit(root / "build/signoff/t/spec/vtrim/tt_temp_27.0/run.log", "\t7.0150000000e-01\t", "\t\t")
-    with pytest.raises(DatasheetError, match=r"`print vr` gives '' at index 31, not a number"):
-        datasheet.vtrim_data(trim_run(root))
-
-
-def test_vtrim_missing_figure_fails(tmp_path):
-    root = trim_tree(tmp_path)
-    edit(root / "build/signoff/t/spec/vtrim/tt_temp_27.0/run.log", "range_up_mv = ", "range_up = ")
-    with pytest.raises(DatasheetError, match=r"vtrim/tt_temp_27.0: run.log and post.log print no range_up_mv"):
-        datasheet.vtrim_data(trim_run(root))
-
-
-def test_vtrim_figure_against_its_table_fails(tmp_path):
-    root = trim_tree(tmp_path)
-    edit(root / "build/signoff/t/spec/vtrim/tt_temp_27.0/run.log", "vref_mid_v = 5.971", "vref_mid_v = 5.981")
-    with pytest.raises(DatasheetError, match=r"vref_mid_v = 0.5981, but `print vr` gives 0.5971"):
-        datasheet.vtrim_data(trim_run(root))
-
-
-def test_vtrim_folder_against_the_run_table_fails(tmp_path):
-    root = trim_tree(tmp_path)
-    edit(root / "build/signoff/t/spec/values.csv", "vtrim_step,ss temp=27.0,6.9,", "vtrim_step,ss temp=27.0,7.4,")
-    with pytest.raises(DatasheetError, match=r"values.csv gives row vtrim_step = 7.4 at ss: the folder is not the run's"):
-        datasheet.vtrim_data(trim_run(root))
-
-
-def test_vtrim_row_missing_from_the_run_table_fails(tmp_path):
-    root = trim_tree(tmp_path)
-    edit(root / "build/signoff/t/spec/values.csv", "vtrim_reach_up,ss temp=27.0,104.4,mV,schematic\n", "")
-    with pytest.raises(DatasheetError, match=r"values.csv: no figure for row vtrim_reach_up at ss temp=27"):
+    edit(root / path, old, new)
+    with pytest.raises(DatasheetError, match=match):
         datasheet.vtrim_data(trim_run(root))
 
 
