@@ -13,7 +13,9 @@
 #                                  and its LEF build/lef/lawmote.lef (layout/lawmote.py)
 #   make extract                   every drawn cell's extracted netlist, build/extracted/CELL.spice
 #   make wires                     the wiring between the blocks alone (top less leaves), which the
-#                                  whole-circuit benches add: build/wires/lawmote_wires.sp
+#                                  whole-circuit benches add: build/wires/lawmote_wires.sp, and the
+#                                  top's share of the leaves' inner nets: build/wires/lawmote_inner.sp
+#                                  (lawmote_open_inner.sp for the stability bench)
 #   make layout-png                docs/lawmote_layout.png and docs/lawmote_ref_layout.png
 #   make model CORNER=ff VDD=1.32 DUTY=1e-3
 #                                  the model at a corner (VDD empty: the corner's own): VREF(T),
@@ -40,7 +42,7 @@ LEAVES  := lawmote_ref lawmote_buf lawmote_bias lawmote_en
 LEAF_GDS := $(LEAVES:%=build/gds/%.gds)
 TOP_GDS := build/gds/lawmote.gds
 LEF     := build/lef/lawmote.lef
-WIRES   := build/wires/lawmote_wires.sp
+WIRES   := build/wires/lawmote_wires.sp build/wires/lawmote_inner.sp build/wires/lawmote_open_inner.sp
 GDS     := $(LEAF_GDS) $(TOP_GDS) $(LEF)
 ATARG   := $(if $(TEMP),--at temp=$(TEMP)) $(if $(VDD),--at vdd=$(VDD))
 
@@ -101,17 +103,19 @@ $(LEAF_GDS): build/gds/%.gds: layout/%.py layout/lawmote_draw.py lawmote/vtrim.p
 	$(KLAYOUT_RUN) layout/$*.py $(KLAYOUT_END)
 
 # The whole IP: the four leaves' GDS placed and wired by layout/lawmote.py, with its LEF.
-$(TOP_GDS) $(LEF) &: layout/lawmote.py layout/lawmote_draw.py $(LEAF_GDS)
+# The LEF's antenna gate areas come from the schematics (layout/lawmote_netlist.py reads them).
+$(TOP_GDS) $(LEF) &: layout/lawmote.py layout/lawmote_draw.py layout/lawmote_netlist.py $(wildcard netlist/*.sp) $(LEAF_GDS)
 	mkdir -p build/gds build/lef
 	$(KLAYOUT_RUN) layout/lawmote.py $(KLAYOUT_END)
 
 # Each inter-block net's top-level wiring alone (the assembled top's extraction less the four
-# leaves' own), which the models configuration's benches add to the hierarchy; made afresh
-# from the layouts before every sign-off, so it never goes stale.
-$(WIRES): $(GDS) tools/wires.py $(VENV)/.done
+# leaves' own), and each leaf's inner nets' share of the metal that the top lays over them
+# (the Metal4 supplies and shield), which the models configuration's benches add to the
+# hierarchy; made afresh from the layouts before every sign-off, so they never go stale.
+$(WIRES) &: $(GDS) tools/wires.py $(VENV)/.done
 	signoff extract signoff/lawmote_ip.toml lawmote
 	for leaf in $(LEAVES); do signoff extract signoff/$$leaf.toml $$leaf; done
-	$(VENV)/bin/python tools/wires.py build/extracted $@
+	$(VENV)/bin/python tools/wires.py build/extracted build/wires/lawmote_wires.sp
 
 wires: venv $(WIRES)
 

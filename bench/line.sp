@@ -10,6 +10,8 @@
 * the wiring between the blocks, from the assembled top's extraction (make wires), on the
 * hierarchy's nets by name
 .include ../build/wires/lawmote_wires.sp
+* the top's share of the leaves' inner nets (the metal it lays over them), by hierarchical name
+.include ../build/wires/lawmote_inner.sp
 VDD vdd 0 {vdd}
 * EN follows the supply as a tied pin does: VDD times a control that is 1 in DC (the sweep)
 * and, in the settle transient, 0 at t = 0 rising to 1 at 1 us

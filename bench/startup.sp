@@ -8,6 +8,8 @@
 * the wiring between the blocks, from the assembled top's extraction (make wires), on the
 * hierarchy's nets by name
 .include ../build/wires/lawmote_wires.sp
+* the top's share of the leaves' inner nets (the metal it lays over them), by hierarchical name
+.include ../build/wires/lawmote_inner.sp
 VDD vdd 0 PWL(0 0 100u {vdd})
 REN vdd en 1k
 RT2 vdd trim2 1k

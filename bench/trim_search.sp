@@ -11,6 +11,8 @@
 * the wiring between the blocks, from the assembled top's extraction (make wires), on the
 * hierarchy's nets by name
 .include ../build/wires/lawmote_wires.sp
+* the top's share of the leaves' inner nets (the metal it lays over them), by hierarchical name
+.include ../build/wires/lawmote_inner.sp
 .param t0 = 3u tc = 3u
 VDD vdd 0 {vdd}
 VEN en_s 0 PWL(0 0 0.5u 0 0.51u {vdd})

@@ -15,6 +15,8 @@
 * the wiring between the blocks, from the assembled top's extraction (make wires), on the
 * hierarchy's nets by name
 .include ../build/wires/lawmote_wires.sp
+* the top's share of the leaves' inner nets (the metal it lays over them), by hierarchical name
+.include ../build/wires/lawmote_inner.sp
 VDD vdd 0 {vdd}
 * EN: high in DC (the sweep); in the settle transient low at t = 0, rising at 1 us
 VEN en_s 0 DC {vdd} PWL(0 0 1u 0 1.001u {vdd})

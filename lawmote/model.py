@@ -576,12 +576,14 @@ def extraction_deck(header, temps=TEMPS, sweep=SWEEP, devices=DEVICES, name="ext
 
 def circuit_parts(root):
     """The whole circuit over temperature: the title, the circuit above the sign-off's cells
-    (the levels lawmote_open and lawmote, the wiring between the blocks from make wires) and
+    (the levels lawmote_open and lawmote, the wiring between the blocks and the top's share of
+    the leaves' inner nets from make wires) and
     the control (a DC sweep of temperature from -20 C upward)."""
     circuit = f"""\
 .include {root / 'netlist' / 'lawmote_open.sp'}
 .include {root / 'netlist' / 'lawmote.sp'}
 .include {root / 'build' / 'wires' / 'lawmote_wires.sp'}
+.include {root / 'build' / 'wires' / 'lawmote_inner.sp'}
 VDD vdd 0 {{vdd}}
 * EN: high in DC (the sweep); in the settle transient low at t = 0, rising at 1 us
 VEN ens 0 DC {{vdd}} PWL(0 0 1u 0 1.001u {{vdd}})

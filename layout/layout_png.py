@@ -8,7 +8,8 @@ GDS = globals().get("gds", "build/gds/lawmote.gds")
 OUT = globals().get("out", "docs/lawmote_layout.png")
 WIDTH = int(globals().get("width", "1600"))
 
-# (layer, datatype, name, colour, dither pattern: 0 solid, 1 hollow, 5 dotted, 9 hatched)
+# (layer, datatype, name, colour, dither pattern: 0 solid, 1 hollow, 3 sparsely dotted, 5 dotted,
+# 9 hatched)
 STYLE = [
     (31, 0, "NWell", 0xd8e8d0, 0),
     (1, 0, "Activ", 0x30a030, 0),
@@ -19,12 +20,15 @@ STYLE = [
     (10, 0, "Metal2", 0xc020c0, 9),
     (29, 0, "Via2", 0x600060, 0),
     (30, 0, "Metal3", 0xff9000, 5),
+    (49, 0, "Via3", 0x004040, 0),
+    (50, 0, "Metal4", 0x008080, 3),
     (67, 0, "Metal5", 0x806040, 1),
     (36, 0, "MIM", 0x806040, 9),
     (126, 0, "TopMetal1", 0x604020, 1),
     (8, 25, "Metal1 label", 0x000000, 1),
     (10, 25, "Metal2 label", 0x000000, 1),
     (30, 25, "Metal3 label", 0x000000, 1),
+    (50, 25, "Metal4 label", 0x000000, 1),
 ]
 
 view = pya.LayoutView()

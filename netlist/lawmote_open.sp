@@ -6,7 +6,9 @@
 * hierarchy by LVS, so it carries no estimated wire loads. The wires between the blocks are
 * the top's own, extracted: the models configuration's benches take each inter-block net's
 * top-level wiring alone (the assembled top's extraction less the four leaves'), from
-* build/wires/lawmote_wires.sp (make wires, tools/wires.py), on the nets below by name.
+* build/wires/lawmote_wires.sp (make wires, tools/wires.py), on the nets below by name; the
+* metal that the top lays over the leaves (the Metal4 supplies and shield) adds each leaf's
+* inner nets their share, from build/wires/lawmote_inner.sp, by hierarchical name.
 .subckt lawmote_open VDD VSS EN TRIM0 TRIM1 TRIM2 VTRIM0 VTRIM1 VTRIM2 VTRIM3 VTRIM4 VFB VREF IBIAS
 XEN   VDD VSS EN ENI ENB lawmote_en
 XREF  VDD VSS ENI ENB VGP VR lawmote_ref

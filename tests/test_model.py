@@ -164,7 +164,7 @@ def test_the_circuit_deck_includes_only_the_header_the_cells_the_levels_above_th
     deck = model.circuit_deck("/h/header.spice", "/h/cells.spice", model.Path("/p"), ["/r/settled.ns"])
     includes = [line.split()[1] for line in deck.splitlines() if line.lower().startswith(".include")]
     assert includes == ["/h/header.spice", "/h/cells.spice", "/p/netlist/lawmote_open.sp", "/p/netlist/lawmote.sp",
-                        "/p/build/wires/lawmote_wires.sp", "/r/settled.ns"]
+                        "/p/build/wires/lawmote_wires.sp", "/p/build/wires/lawmote_inner.sp", "/r/settled.ns"]
     wires = [line.split() for line in deck.splitlines() if line.startswith("XW ")]
     assert wires and wires[0][-1] == "lawmote_wires" and "xdut.xo.vgp" in wires[0]
     assert "lawmote_ref.sp" not in deck

@@ -40,7 +40,7 @@ DOC = Path("docs/trim.md")
 OUT = Path("build/trim")
 LIMITS = {"err27_mv": 6.0, "errt_mv": 12.0}      # the project's rows trim_err27, trim_errt
 SOURCES = ["netlist/*.sp", "bench/trim_search.sp", "bench/trim_sweep.sp", "lawmote/settled.py", "layout/*.py", "lawmote/vtrim.py", CONFIG,
-           "build/wires/lawmote_wires.sp"]
+           "build/wires/lawmote_wires.sp", "build/wires/lawmote_inner.sp"]
 
 
 def run(corner, samples):

@@ -1,6 +1,6 @@
 # Lawmote
 
-Lawmote is a duty-cycled, all-MOS voltage reference near 0.6 V with a 50 nA bias output: a hard IP block on IHP SG13G2 (sg13_lv MOS and cap_cmim only, VDD 1.08–1.32 V, −20 to 85 °C) for the sleep-mode supervisor of a power-management chip, which needs VREF settled within 3 µs of EN. Its technique is EKV inversion-factor compensation: a self-biased specific-current generator makes I0 = Q·IS, and a mirror X feeds a diode of Y stacked units at the fixed inversion coefficient Q·X/Y, so that VR = VT0 + 2n·Ut·√(QX/Y) and the PTAT term offsets VT0's drift; VR sits at that flat point (about 0.535 V at tt), and the unity-gain buffer, whose input pair differs only in segment length, adds a threshold difference of about 62 mV to give VREF ≈ 0.60 V. That difference is also the VREF trim: each input is one of several stacks of equal W/L and other segment lengths, chosen through their gates by the pins VTRIM4..VTRIM0 (32 codes about 6.6 mV apart, the mid code 15 untrimmed), so a part trimmed once at 27 °C to the code nearest 0.600 V keeps its drift (bench `trim_search`). Every block is drawn, each by its own short klayout.db script, and the top cell `lawmote` is assembled from their GDS with a LEF abstract (`layout/lawmote.py`, 110.25 × 76.68 µm = 8454 µm²; picture `docs/lawmote_layout.png`): every row is judged with all four leaves simulated from their extracted layouts and the wiring between them from the assembly's extraction, and the whole IP, extracted as one, meets the settling row on its own. A Python model (`lawmote/model.py`, full EKV charge relation, VT0, IS and n from extraction sweeps that the sign-off simulates at each corner) follows VREF over temperature within the 4 mV of row model_vref at every corner (its figures, and the datasheet `docs/datasheet.md`, come from the runs named in the table below).
+Lawmote is a duty-cycled, all-MOS voltage reference near 0.6 V with a 50 nA bias output: a hard IP block on IHP SG13G2 (sg13_lv MOS and cap_cmim only, VDD 1.08–1.32 V, −20 to 85 °C) for the sleep-mode supervisor of a power-management chip, which needs VREF settled within 3 µs of EN. Its technique is EKV inversion-factor compensation: a self-biased specific-current generator makes I0 = Q·IS, and a mirror X feeds a diode of Y stacked units at the fixed inversion coefficient Q·X/Y, so that VR = VT0 + 2n·Ut·√(QX/Y) and the PTAT term offsets VT0's drift; VR sits at that flat point (about 0.535 V at tt), and the unity-gain buffer, whose input pair differs only in segment length, adds a threshold difference of about 62 mV to give VREF ≈ 0.60 V. That difference is also the VREF trim: each input is one of several stacks of equal W/L and other segment lengths, chosen through their gates by the pins VTRIM4..VTRIM0 (32 codes about 6.6 mV apart, the mid code 15 untrimmed), so a part trimmed once at 27 °C to the code nearest 0.600 V keeps its drift (bench `trim_search`). Every block is drawn, each by its own short klayout.db script, and the top cell `lawmote` is assembled from their GDS with a LEF abstract (`layout/lawmote.py`, 110.25 × 76.68 µm = 8454 µm²; picture `docs/lawmote_layout.png`): every row is judged with all four leaves simulated from their extracted layouts and the wiring between them, and the top's Metal4 over them, from the assembly's extraction, and the whole IP, extracted as one, meets the settling row on its own. A Python model (`lawmote/model.py`, full EKV charge relation, VT0, IS and n from extraction sweeps that the sign-off simulates at each corner) follows VREF over temperature within the 4 mV of row model_vref at every corner (its figures, and the datasheet `docs/datasheet.md`, come from the runs named in the table below).
 
 ```
                     ┌─ lawmote_ref (drawn, 70.8 x 26.5 um) ──────────────────┐ ┌─ lawmote_buf (36.4 x 48.8) ─┐
@@ -20,7 +20,7 @@ Lawmote is a duty-cycled, all-MOS voltage reference near 0.6 V with a 50 nA bias
 
 ## Results
 
-Every locked row of the specification (`signoff/lawmote.limits.toml` and each drawn cell's `signoff/lawmote_*.limits.toml`), before trim, then the project's own rows. The rows of run `lawmote` come from the whole circuit in ngspice with each of the four leaf blocks (lawmote_ref, lawmote_bias, lawmote_buf, lawmote_en) simulated from its own extracted layout (capacitance only) and the wiring between them from the assembled top's extraction less the leaves' (`make wires`); run `lawmote_ip` is the whole IP extracted as one; the other runs are each drawn block alone, extracted. Each drawn cell's configuration also passes DRC and LVS (the whole IP's its LEF check too). What is not met or not built stands in `signoff/pending`.
+Every locked row of the specification (`signoff/lawmote.limits.toml` and each drawn cell's `signoff/lawmote_*.limits.toml`), before trim, then the project's own rows. The rows of run `lawmote` come from the whole circuit in ngspice with each of the four leaf blocks (lawmote_ref, lawmote_bias, lawmote_buf, lawmote_en) simulated from its own extracted layout (capacitance only) and the wiring between them, and the share of the leaves' inner nets in the metal that the top lays over them, from the assembled top's extraction less the leaves' (`make wires`); run `lawmote_ip` is the whole IP extracted as one; the other runs are each drawn block alone, extracted. Each drawn cell's configuration also passes DRC and LVS (the whole IP's its LEF check too). What is not met or not built stands in `signoff/pending`.
 
 <!-- results:begin -->
 <!-- generated by tools/datasheet.py (make datasheet) from the sign-off runs named below; do not edit by hand -->
@@ -100,33 +100,35 @@ On a machine with the kit (`$PDK_ROOT/ihp-sg13g2`), ngspice 45, KLayout, Magic, 
 Both create the Python venv (`.venv`, pinned in `requirements.txt`) on first use. `make test` runs the tests alone. While designing, `signoff sim signoff/lawmote.toml BENCH --corner tt` runs one bench by hand; the benches' post scripts run `tools/python`, the project's venv, so run `make venv` (or `make test`) once first, and `make wires` so that every drawn cell and the wire loads exist.
 
 Longer runs, outside CI, each writing its record into `docs/`:
-- `make layout` draws each leaf (`build/gds/lawmote_{ref,buf,bias,en}.gds` from `layout/lawmote_*.py`, each a file target on its script and on the shared helpers `layout/lawmote_draw.py`) and the assembled top `build/gds/lawmote.gds` with its LEF `build/lef/lawmote.lef` (`layout/lawmote.py`); `make extract` writes every drawn cell's extracted netlist (`signoff extract`); `make wires` writes `build/wires/lawmote_wires.sp`, each inter-block net's top-level wiring alone (`tools/wires.py`: the top's extraction less the leaves'), which the whole-circuit benches add; `make layout-png` redraws `docs/lawmote_layout.png` and `docs/lawmote_ref_layout.png`.
+- `make layout` draws each leaf (`build/gds/lawmote_{ref,buf,bias,en}.gds` from `layout/lawmote_*.py`, each a file target on its script and on the shared helpers `layout/lawmote_draw.py`) and the assembled top `build/gds/lawmote.gds` with its LEF `build/lef/lawmote.lef` (`layout/lawmote.py`); `make extract` writes every drawn cell's extracted netlist (`signoff extract`); `make wires` writes `build/wires/lawmote_wires.sp`, each inter-block net's top-level wiring alone (`tools/wires.py`: the top's extraction less the leaves'), and `build/wires/lawmote_inner.sp` (`lawmote_open_inner.sp` for the stability bench), each leaf's inner nets' share of the top's Metal4 over them, which the whole-circuit benches add; `make layout-png` redraws `docs/lawmote_layout.png` and `docs/lawmote_ref_layout.png`.
 - `make mismatch` runs 300 fixed seeds of the mismatch bench at tt; `make mismatch CORNER=ss` (or `ff`) 100 seeds of the settle bench there (`SAMPLES=`), into `docs/mismatch.md`.
 - `make crossings` runs the settle, trim and stability benches once at each corner crossing of `crossings/lawmote_crossings.toml`, into `docs/crossings.md`.
 - `make trim-samples CORNER=ss` (or `ff`) runs the VREF trim search over 100 fixed seeds there (`SAMPLES=`), into `docs/trim.md` (CI samples it 20 times at tt); `make vtrim-tempco CORNER=tt` runs VREF's drift at each of the 32 trim codes (`tempco/lawmote_tempco.toml`, 32 runs), whose figures `docs/design-notes.md` gives.
 - `make model CORNER=ff VDD=1.32 DUTY=1e-3` prints the model's VREF(T) table beside the transistors', its IBIAS, its VREF σ from the kit's Pelgrom figures (beside the 300-seed record), the output noise (an estimate from `.noise`), the threshold error a supervisor sees over many wake cycles at that duty, and the average supply current there; each figure is labelled `model` and the record goes to `build/model/CORNER.json`. It runs the model bench, `bench/noise.sp` (through `noise/lawmote_noise.toml`, outside CI) and the settle bench at that corner and supply, a few minutes.
 - `make datasheet`, after `make check`, writes `docs/datasheet.md`, its plots (`docs/datasheet_*.png`) and the table above from the sign-off runs and `make model CORNER=tt`; every figure there names its run and its source (model, schematic or extracted).
 
-## Pins (top cell `lawmote`, `netlist/lawmote.sp`; LEF `build/lef/lawmote.lef`, every pin on Metal2 at the block's edge)
+## Pins (top cell `lawmote`, `netlist/lawmote.sp`; LEF `build/lef/lawmote.lef`: supplies on Metal4 straps, signals on Metal2 at the block's edge)
 
 | pin | kind | meaning |
 |---|---|---|
-| VDD, VSS | supply, left edge | 1.08–1.32 V; VSS is the substrate; the rails run the block's width in its channel |
+| VDD, VSS | supply, Metal4 | 1.08–1.32 V; VSS is the substrate. Each is two upright Metal4 straps 2.8 µm wide across the block's whole height, one LEF PORT each (as drawn: VDD at x 2.95–5.75 and 89.63–92.43 µm, VSS at 40.43–43.23 and 99.44–102.24 µm; `make layout` prints them), so a horizontal Metal5 stripe of a macro grid crossing the block meets both; each strap comes down by via stacks onto the channel's VDD or VSS rail and the leaves' own rails. A VSS plate on Metal4 between them covers lawmote_ref and the VR and VGP wiring; the LEF obstructs Metal1 to Metal4 (all but the straps) and nothing above |
 | EN | in, CMOS, right edge | 1 = on; 0 powers every block down and pulls VREF to VSS |
 | TRIM2..TRIM0 | in, static, left edge | IBIAS = 50 nA·(4 + code)/8; code 4 (100) is nominal; every row is taken at code 4 |
-| VTRIM4..VTRIM0 | in, static | VREF trim code = 8·(VTRIM4..3) + (VTRIM2..0), 0..31, VREF rising about 6.6 mV a code; the mid code 15 (VTRIM3..0 high, VTRIM4 low) is the untrimmed VREF, at which every locked row is taken; trimmed at 27 °C to the code nearest 0.600 V (bench `trim_search`) |
-| VREF | out, right edge | buffered reference, 0.60 V at tt (0.53–0.67 V over the corners), load up to 2 pF |
-| IBIAS | out, left edge | 50 nA sourced from VDD into a node held near 0.5 V |
+| VTRIM4..VTRIM0 | in, static, right edge | VREF trim code = 8·(VTRIM4..3) + (VTRIM2..0), 0..31, VREF rising about 6.6 mV a code; the mid code 15 (VTRIM3..0 high, VTRIM4 low) is the untrimmed VREF, at which every locked row is taken; trimmed at 27 °C to the code nearest 0.600 V (bench `trim_search`) |
+| VREF | out, analog, right edge | buffered reference, 0.60 V at tt (0.53–0.67 V over the corners), load up to 2 pF |
+| IBIAS | out, analog, left edge | 50 nA sourced from VDD into a node held near 0.5 V |
+
+VREF and IBIAS are `USE ANALOG` in the LEF. Each input gives the gate area it drives through the schematic's hierarchy (`ANTENNAMODEL OXIDE1`, `ANTENNAGATEAREA` in µm²): EN, TRIM0, TRIM1, TRIM2 0.639 each; VTRIM0 1.717, VTRIM1 1.178, VTRIM2 0.9085, VTRIM3 1.178, VTRIM4 0.9085.
 
 ## Layout of the repository
 
 - `netlist/`: one hand-written SPICE subcircuit per block (`lawmote_nunit` the stacked NMOS unit, `lawmote_core`, `lawmote_startup`, `lawmote_vref`, `lawmote_ref` (hierarchy, the drawn unit), `lawmote_bias`, `lawmote_buf`, `lawmote_en`, `lawmote_open` (the whole circuit with VFB as a pin) and the top `lawmote`); `lawmote_ip.sp` brings every block and both levels into one file for the whole IP's LVS.
-- `layout/`: one klayout.db script per drawn cell (`lawmote_ref.py`, `lawmote_buf.py`, `lawmote_bias.py`, `lawmote_en.py`, and `lawmote.py`, which places the four leaves' GDS, wires them in one channel and writes the LEF), the shared drawing helpers `lawmote_draw.py`, and `layout_png.py`, which draws `docs/lawmote_layout.png` and `docs/lawmote_ref_layout.png`.
+- `layout/`: one klayout.db script per drawn cell (`lawmote_ref.py`, `lawmote_buf.py`, `lawmote_bias.py`, `lawmote_en.py`, and `lawmote.py`, which places the four leaves' GDS, wires them in one channel, lays the Metal4 supply straps and the VSS shield over them and writes the LEF; `lawmote_netlist.py` reads the schematics for the LEF's antenna gate areas), the shared drawing helpers `lawmote_draw.py`, and `layout_png.py`, which draws `docs/lawmote_layout.png` and `docs/lawmote_ref_layout.png`.
 - `bench/`: plain ngspice decks (`settle`, `drift`, `line`, `mismatch`, `stability`, `startup`, `trim` (IBIAS), `vtrim` (VREF at every trim code), `trim_search` and `trim_sweep` (the VREF trim search's two decks), `vtrim_tempco`, `noise`; `ref_drift`, `buf_stability`, `bias_alone` and `en_leak` for each drawn leaf alone; `ip_settle` for the whole IP extracted as one), each printing its figures as `name = value`; the model's decks are written by `lawmote/model.py` into its run folder. The DC and AC decks (drift, line, stability, buf_stability, trim_sweep, vtrim_tempco, and the model's sweep) are run by `lawmote/settled.py`, which takes their operating point in two passes: a settle transient of the same deck writes every node's voltage, and the analysis starts Newton from those guesses.
 - `lawmote/`: the measurement code (`raw.py` raw-file reader; `settled.py` the two-pass operating point of the DC and AC benches; `measure.py` settling finder, overshoot and wake charge, drift extractor, worst-case picker, ngspice log check) that the benches' post scripts call; `ekv.py`, the EKV charge relations and the specific-current extraction; `model.py`, the model and its command bench (`model` in `signoff/lawmote.toml`: the extraction sweeps of the devices that set VREF and IBIAS, the model, and the whole circuit over temperature, which it must match within 4 mV, row model_vref); `wake.py`, the noise and wake-cycle estimates; `tests/` their tests, `tests/cases/` their inputs, `tests/faults/` the planted faults.
 - `signoff/`: `lawmote.toml` (kind models, the whole circuit on the four extracted leaves), one configuration of kind analog per drawn cell (`lawmote_ref.toml`, `lawmote_buf.toml`, `lawmote_bias.toml`, `lawmote_en.toml`, and `lawmote_ip.toml` for the whole IP with its LEF), the locked `*.limits.toml` (equal copies of the lock, never edited) and `pending`. `crossings/lawmote_crossings.toml` adds the corner crossings and lies outside `signoff/`, so CI does not run it.
 - The VREF trim's input stacks: their segment lengths in `lawmote/vtrim.py`, which the layout script and the model share; `tools/vtrim_stacks.py` writes `netlist/lawmote_vtrim_stacks.sp` from it (a test checks the committed file). `tempco/lawmote_tempco.toml` (outside `signoff/`) runs the drift at every code.
-- `docs/design-notes.md` (each design failure met: cause and fix), `docs/review.md` (each design-review finding and the run or test that shows it), `docs/crossings.md` and `docs/mismatch.md` (generated by `tools/crossings.py` and `tools/mismatch.py`), `docs/datasheet.md` and the table above (generated by `tools/datasheet.py`). `tools/wires.py` writes the inter-block wire loads (`make wires`). `noise/lawmote_noise.toml` adds the noise bench to the whole circuit, outside `signoff/`.
+- `docs/design-notes.md` (each design failure met: cause and fix), `docs/review.md` (each design-review finding and the run or test that shows it), `docs/crossings.md` and `docs/mismatch.md` (generated by `tools/crossings.py` and `tools/mismatch.py`), `docs/datasheet.md` and the table above (generated by `tools/datasheet.py`). `tools/wires.py` writes the inter-block wire loads and the leaves' inner-net shares (`make wires`). `noise/lawmote_noise.toml` adds the noise bench to the whole circuit, outside `signoff/`.
 
 ## Sign-off
 
