@@ -428,6 +428,15 @@ def drop(area, net):
     return done
 
 
+def where(stacks):
+    """The stacks counted by the block they land in (the channel is the top's) and their rail's layer."""
+    count = {}
+    for x, y, target in stacks:
+        owner = next((n for n in LEAVES if bb[n].moved(db.DVector(*pos[n])).contains(db.DPoint(x, y))), "channel")
+        count[(owner, target)] = count.get((owner, target), 0) + 1
+    return ", ".join(f"{owner} {target} {n}" for (owner, target), n in sorted(count.items()))
+
+
 print(f"Metal4 supplies ({STRAP_W} um straps, full height {height:.2f} um):")
 for s in straps:
     r = db.Region(s["box"].to_itype(ly.dbu))
@@ -437,9 +446,7 @@ for s in straps:
     if not on_track:
         raise LayoutError(f"layout script: the {s['name']} strap has no room for a stack onto the channel's {s['net']} track")
     top.shapes(L["Metal4.text"]).insert(db.DText(s["net"], db.DTrans(s["box"].center().x, height / 2)))
-    kinds = {t: sum(1 for *_, tt in s["stacks"] if tt == t) for t in ("Metal2", "Metal3", "Metal1")}
-    print(f"  {s['name']}: x {s['box'].left:.2f}..{s['box'].right:.2f} (wanted centre {s['want']:.2f}); "
-          f"stacks onto Metal2 {kinds['Metal2']} (channel track {len(on_track)}), Metal3 {kinds['Metal3']}, Metal1 {kinds['Metal1']}")
+    print(f"  {s['name']}: x {s['box'].left:.2f}..{s['box'].right:.2f} (wanted centre {s['want']:.2f}); stacks: {where(s['stacks'])}")
 for k, plate in enumerate(plates):
     for p in plate.each():
         top.shapes(L["Metal4"]).insert(p)
@@ -449,7 +456,7 @@ for k, plate in enumerate(plates):
         raise LayoutError(f"layout script: the VSS plate at {b} has no room for a stack onto a VSS rail")
     inside = next(plate.decompose_trapezoids_to_region().each()).bbox().center()
     top.shapes(L["Metal4.text"]).insert(db.DText("VSS", db.DTrans(inside.x * ly.dbu, inside.y * ly.dbu)))
-    print(f"  VSS plate {k}: {b.left:.2f}..{b.right:.2f} x {b.bottom:.2f}..{b.top:.2f}, {plate.area() * ly.dbu ** 2:.0f} um2, {len(found)} stacks")
+    print(f"  VSS plate {k}: {b.left:.2f}..{b.right:.2f} x {b.bottom:.2f}..{b.top:.2f}, {plate.area() * ly.dbu ** 2:.0f} um2; stacks: {where(found)}")
 above = [k for k in ("Via4", "Metal5", "TopVia1", "TopMetal1") if not top.shapes(L[k]).is_empty()]
 if above:
     raise LayoutError(f"layout script: the top draws on {above}, above Metal4")
