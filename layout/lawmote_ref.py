@@ -13,18 +13,21 @@
 #                        reaches its net by a vertical wire (Metal1 from the nearest row,
 #                        Metal3 over a row in between)
 #   band C   y 16..27    left: the PMOS mirror array (0.75/3 um units of M3, M4, M5, M8 and
-#                        the start-up's sense device, common centroid, one n-well), the small
-#                        PMOS of the start-up and power-down and, over the well's free corner,
-#                        the start-up's arming MIM; middle: the four stacked units M6, M7,
-#                        M9B, M9A with dummies; right: the small NMOS of the start-up and
-#                        power-down and the cascode MC1; a second tie rail along the top
+#                        the start-up's sense device, common centroid, one n-well) and the
+#                        small PMOS of the start-up and power-down; middle: the four stacked
+#                        units M6, M7, M9B, M9A with dummies; right: the small NMOS of the
+#                        start-up and power-down and the cascode MC1, and above them the
+#                        start-up's arming capacitor CS (a PMOS in an n-well of its own on
+#                        VSS); a second tie rail along the top
+# Metal1 to Metal3 only: nothing above Metal3, so that a chip's supply grid (Metal4 and Metal5
+# stripes) and its top metals may cross the block.
 # Why this order: the P pair, the widest and the pair whose offset sets VX, lies alone along
 # the bottom tie rail; every device that shares VGP, VGN, VGC or VR faces the one channel, so
 # that each net is one horizontal track and each connection one vertical wire to it; the
 # PMOS array and the stacks sit side by side above it, matched devices next to each other.
 # The P pair sets the width (15 units of 8/4 um in a row); the stacks set band C's height.
 # The start-up and power-down devices are one table (SMALL) further down: a changed device
-# list is an edit there (and in ARRAY for the sense device, MIM_W for the capacitor).
+# list is an edit there (and in ARRAY for the sense device, CS_W, CS_L, CS_NG for the capacitor).
 import os
 import sys
 
@@ -404,25 +407,40 @@ box("pSD", pplaced[0]["x"] - 0.18, py - 0.30, X_P_END + 0.18, py + 0.80)
 box("NWell", X_ARRAY_L - 0.31, Y_ROW[0] - 0.31, X_P_END + 0.35, Y_ROW[1] + PU_LEN + 0.31)
 
 # ---------------------------------------------------------------------------------------
-# The start-up's arming capacitor CS: a cap_cmim of 4.1 x 4.1 um (25 fF), top plate S,
-# bottom plate VSS, over the n-well's free corner above the small PMOS. The top plate leaves
-# on TopMetal1 to a TopVia1 on a Metal5 island and comes down a via stack to Metal3, then to
-# the S track; the bottom plate's Metal5 runs right to a stack onto the tie column (VSS).
-MIM_W = 4.1
-X_MIM, Y_MIM = 21.6, 19.4
-place(pcell("cmim", w=MIM_W, l=MIM_W), X_MIM, Y_MIM)
-box("Metal5", X_MIM - 0.6, Y_MIM - 0.6, X_TIE_C + 0.5, Y_MIM)        # bottom plate out to the tie column
-xb, yb = X_TIE_C + 0.2, Y_MIM - 0.3
-for layer, size in (("Via4", 0.19), ("Metal4", 0.39), ("Via3", 0.19), ("Metal3", 0.39), ("Via2", 0.19),
-                    ("Metal2", 0.39), ("Via1", 0.19)):
-    square(layer, xb, yb, size)
-xt, yt = X_MIM + MIM_W + 1.7, Y_MIM + MIM_W / 2                      # the top plate's way down
-box("TopMetal1", X_MIM + MIM_W - 0.9, yt - 0.9, xt + 0.63, yt + 0.9)
-square("TopVia1", xt, yt, 0.42)
-square("Metal5", xt, yt, 0.62)
-for layer, size in (("Via4", 0.19), ("Metal4", 0.39), ("Via3", 0.19), ("Metal3", 0.39)):
-    square(layer, xt, yt, size)
-m3_down(xt, yt, "S")
+# The start-up's arming capacitor CS: a PMOS of nine fingers of 4/0.13 um (26-28 fF from S = 0
+# to 0.6 V as extracted), its gate on S, its diffusions and its own n-well on VSS
+# (netlist/lawmote_startup.sp), so that nothing of CS couples S to VDD. It stands in the
+# substrate above row N2, below the top tie rail, in an n-well island with an N+ tie column on
+# its left. Its fingers join on a poly bar below the active, whose contact row sits over the
+# sink XMK's S column: the Metal3 wire of that column to the S track goes on up to it. The
+# diffusions and the well tie go straight up to the rail under one Metal1 plate. All of it on
+# Metal1 to Metal3: the block draws nothing above Metal3, and a chip's Metal4, Metal5 and
+# top-metal grids pass over it.
+CS_W, CS_L, CS_NG = 36.0, 0.13, 9
+CS_FW = CS_W / CS_NG                  # one finger's width, the active's height: 4 um
+CS_LEN = 0.30 + CS_NG * (CS_L + 0.38) # the active's length along x (contact columns 0.51 um apart)
+X_CS, Y_CS = 47.30, 21.35             # the active's lower left corner; the gates span x 47.64..51.85
+NW_CS = (Y_CS - 0.81, Y_CS + CS_FW + 0.31)   # the island's n-well, 0.31 um past the bar and the active
+xmk = next(d for d in rows["N2"][1] if d["name"] == "XSU.XMK")
+x_s_cs = xmk["x"] + xmk["len"] - 0.15       # XMK's S column (its right diffusion), already on Metal3
+if xmk["right"] != "S" or not X_CS + 0.64 < x_s_cs < X_CS + CS_LEN - 0.64:
+    raise LayoutError("layout script: CS's gate bar does not reach XMK's S wire")
+# the well 0.31 um from row N2's N+ active; the PCell's pSD (0.30 um past the active) 0.31 um
+# from the rail's (0.10 um past its active)
+if NW_CS[0] < max(d["top"] for d in rows["N2"][1]) + 0.31 or Y_CS + CS_FW + 0.30 > RAIL_C[0] - 0.10 - 0.31:
+    raise LayoutError("layout script: CS's n-well or pSD too close to row N2 or to the top tie rail")
+place(pcell("pmos", w=CS_W, l=CS_L, ng=CS_NG), X_CS, Y_CS)
+# the gate bar: the PCell's fingers run 0.18 um past the active; a contact row 0.35 um below it
+box("GatPoly", X_CS + 0.34, Y_CS - 0.50, X_CS + CS_LEN - 0.34, Y_CS - 0.18)
+contacts(X_CS + 0.41, Y_CS - 0.43, X_CS + CS_LEN - 0.41, Y_CS - 0.27)
+box("Metal1", X_CS + 0.34, Y_CS - 0.505, X_CS + CS_LEN - 0.34, Y_CS - 0.195)
+up_to_m3(x_s_cs, Y_CS - 0.35, "S")
+# the N+ tie column of the well, 0.36 um of field from the PCell's pSD
+X_NT = X_CS - 0.90
+blk.ntap(X_NT, Y_CS, X_NT + 0.36, Y_CS + CS_FW)
+box("NWell", X_NT - 0.31, NW_CS[0], X_CS + CS_LEN + 0.31, NW_CS[1])
+# the diffusions (the PCell's Metal1 columns) and the tie up to the rail under one plate: VSS
+box("Metal1", X_NT - 0.05, Y_CS + CS_FW - 0.3, X_CS + CS_LEN - 0.07, RAIL_C[1])
 
 # ---------------------------------------------------------------------------------------
 # Ties and rails that close the VSS net: the top rail over the NMOS of band C, a tie column

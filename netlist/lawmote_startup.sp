@@ -6,7 +6,7 @@
 * on. Once the core runs, the sense wins by 8:1, S rises to VDD, the injector is off and
 * the branch carries only the sink current (about 7 nA).
 * The injector is bounded: a weak device (about 1.5 uA into VGP at tt) released fast (two
-* sense units into a 25 fF node). A strong one (0.5/8 um, 10 uA) pulled VGP 0.3 V below
+* sense units into CS, about 27 fF). A strong one (0.5/8 um, 10 uA) pulled VGP 0.3 V below
 * its final level in the 80 ns before release, and VREF overshot by 22 % (docs/design-notes.md,
 * "Enable overshoot").
 * ENB resets S to its arming level (low) while disabled, so every enable, even after a
@@ -19,9 +19,14 @@
 XMS  S   VGP VDD VDD sg13_lv_pmos w=0.75u l=3u ng=1 m=2
 * sink: W/L = 1/16 against the core's M2 (W/L = 2) on the same gate line, I0/32
 XMK  S   VGN VSS VSS sg13_lv_nmos w=0.5u l=8u ng=1 m=1
-* arming capacitor: 25 fF MIM to VSS, several times S's coupling to VDD (arms the block during
-* a supply ramp at every corner); no larger, since S must rise within tens of ns at release
-XCS  S   VSS cap_cmim w=4.1u l=4.1u
+* arming capacitor: PMOS, gate on S, diffusions and n-well on VSS, so none of it couples S to
+* VDD; nine short fingers, whose overlap keeps it flat: 26-28 fF at S = 0 and at 0.6 V at every
+* corner as extracted (bench/startup_cap.sp; 38-41 fF with the kit's schematic estimate of the
+* gate's overlap), at least the 25 fF MIM it replaces, and 26.5-28 fC to 1.0 V, the MIM 26, so
+* the release is as fast. A long 4/3 um PMOS of 30 fF at 0 V accumulates above 0.7 V (50-58 fC)
+* and raised VREF's overshoot at ff from 2.5 to 3.5 %; eight fingers (23.5 fF) slowed ss, -20 C's
+* settling by 0.12 us; an NMOS inverts (43-47 fC) and leaks 12.5 nA at ff, 85 C (this one 0.27)
+XCS  VSS S   VSS VSS sg13_lv_pmos w=4u l=0.13u ng=1 m=9
 * reset to the arming level while disabled; 0.15/0.13 um, least leakage in this kit
 XMR  S   ENB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 * inverter S -> SB: stacked pairs; the PMOS long enough that the crossing current while S
