@@ -1335,7 +1335,7 @@ def build(root=ROOT):
          f"do not edit by hand: change the design, run the sign-off and the model, and generate it again. "
          f"The README's table of results is written by the same generator from the same inputs.", "",
          "Lawmote is a duty-cycled all-MOS voltage reference near 0.6 V with a 50 nA bias output, a hard IP "
-         "block on IHP SG13G2 (sg13_lv MOS and cap_cmim only) for VDD 1.08–1.32 V and −20 to 85 °C. A "
+         "block on IHP SG13G2 (sg13_lv MOS only) for VDD 1.08–1.32 V and −20 to 85 °C. A "
          "self-biased specific-current generator feeds a diode of stacked units at a fixed inversion "
          "coefficient (EKV inversion-factor compensation), and a unity-gain five-transistor OTA buffers VR "
          "into VREF with a built-in threshold difference of its input pair.", "",

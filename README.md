@@ -1,6 +1,6 @@
 # Lawmote
 
-Lawmote is a duty-cycled, all-MOS voltage reference near 0.6 V with a 50 nA bias output: a hard IP block on IHP SG13G2 (sg13_lv MOS and cap_cmim only, VDD 1.08–1.32 V, −20 to 85 °C) for the sleep-mode supervisor of a power-management chip, which needs VREF settled within 3 µs of EN. Its technique is EKV inversion-factor compensation: a self-biased specific-current generator makes I0 = Q·IS, and a mirror X feeds a diode of Y stacked units at the fixed inversion coefficient Q·X/Y, so that VR = VT0 + 2n·Ut·√(QX/Y) and the PTAT term offsets VT0's drift; VR sits at that flat point (about 0.535 V at tt), and the unity-gain buffer, whose input pair differs only in segment length, adds a threshold difference of about 62 mV to give VREF ≈ 0.60 V. That difference is also the VREF trim: each input is one of several stacks of equal W/L and other segment lengths, chosen through their gates by the pins VTRIM4..VTRIM0 (32 codes about 6.6 mV apart, the mid code 15 untrimmed), so a part trimmed once at 27 °C to the code nearest 0.600 V keeps its drift (bench `trim_search`). Every block is drawn, each by its own short klayout.db script, and the top cell `lawmote` is assembled from their GDS with a LEF abstract (`layout/lawmote.py`, 110.25 × 76.68 µm = 8454 µm²; picture `docs/lawmote_layout.png`): every row is judged with all four leaves simulated from their extracted layouts and the wiring between them, and the top's Metal4 over them, from the assembly's extraction, and the whole IP, extracted as one, meets the settling row on its own. A Python model (`lawmote/model.py`, full EKV charge relation, VT0, IS and n from extraction sweeps that the sign-off simulates at each corner) follows VREF over temperature within the 4 mV of row model_vref at every corner (its figures, and the datasheet `docs/datasheet.md`, come from the runs named in the table below).
+Lawmote is a duty-cycled, all-MOS voltage reference near 0.6 V with a 50 nA bias output: a hard IP block on IHP SG13G2 (sg13_lv MOS only, VDD 1.08–1.32 V, −20 to 85 °C) for the sleep-mode supervisor of a power-management chip, which needs VREF settled within 3 µs of EN. Its technique is EKV inversion-factor compensation: a self-biased specific-current generator makes I0 = Q·IS, and a mirror X feeds a diode of Y stacked units at the fixed inversion coefficient Q·X/Y, so that VR = VT0 + 2n·Ut·√(QX/Y) and the PTAT term offsets VT0's drift; VR sits at that flat point (about 0.535 V at tt), and the unity-gain buffer, whose input pair differs only in segment length, adds a threshold difference of about 62 mV to give VREF ≈ 0.60 V. That difference is also the VREF trim: each input is one of several stacks of equal W/L and other segment lengths, chosen through their gates by the pins VTRIM4..VTRIM0 (32 codes about 6.6 mV apart, the mid code 15 untrimmed), so a part trimmed once at 27 °C to the code nearest 0.600 V keeps its drift (bench `trim_search`). Every block is drawn, each by its own short klayout.db script, and the top cell `lawmote` is assembled from their GDS with a LEF abstract (`layout/lawmote.py`, 110.25 × 76.68 µm = 8454 µm²; picture `docs/lawmote_layout.png`): every row is judged with all four leaves simulated from their extracted layouts and the wiring between them, and the top's Metal4 over them, from the assembly's extraction, and the whole IP, extracted as one, meets the settling row on its own. A Python model (`lawmote/model.py`, full EKV charge relation, VT0, IS and n from extraction sweeps that the sign-off simulates at each corner) follows VREF over temperature within the 4 mV of row model_vref at every corner (its figures, and the datasheet `docs/datasheet.md`, come from the runs named in the table below).
 
 ```
                     ┌─ lawmote_ref (drawn, 70.8 x 26.5 um) ──────────────────┐ ┌─ lawmote_buf (36.4 x 48.8) ─┐
@@ -118,7 +118,7 @@ Longer runs, outside CI, each writing its record into `docs/`:
 | VREF | out, analog, right edge | buffered reference, 0.60 V at tt (0.53–0.67 V over the corners), load up to 2 pF |
 | IBIAS | out, analog, left edge | 50 nA sourced from VDD into a node held near 0.5 V |
 
-VREF and IBIAS are `USE ANALOG` in the LEF. Each input gives the gate area it drives through the schematic's hierarchy (`ANTENNAMODEL OXIDE1`, `ANTENNAGATEAREA` in µm²): EN, TRIM0, TRIM1, TRIM2 0.639 each; VTRIM0 1.717, VTRIM1 1.178, VTRIM2 0.9085, VTRIM3 1.178, VTRIM4 0.9085.
+The block draws nothing above Metal4 (every capacitor is a MOS device; the top's GDS holds no shape on Via4, Metal5, TopVia1, TopMetal1 or above), so a chip's Metal5 grid, its top-metal stripes and its fill may cross it anywhere: a macro grid of horizontal Metal5 stripes with Metal4–Metal5 connections meets both supplies, as the kit's SRAM macros are powered. VREF and IBIAS are `USE ANALOG` in the LEF. Each input gives the gate area it drives through the schematic's hierarchy (`ANTENNAMODEL OXIDE1`, `ANTENNAGATEAREA` in µm²): EN, TRIM0, TRIM1, TRIM2 0.639 each; VTRIM0 1.717, VTRIM1 1.178, VTRIM2 0.9085, VTRIM3 1.178, VTRIM4 0.9085.
 
 ## Layout of the repository
 

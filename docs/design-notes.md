@@ -9,7 +9,7 @@ Each design failure met, its cause and its fix. Figures are from ngspice on the 
 - **lawmote_bias** takes VR as an extra port: IBIAS comes from a long NMOS on VR through its own PMOS diode (VGB), not from I0/32 units on VGP ("Bias output spread"). The buffer's bias diode VBN is still fed from VGP.
 - **lawmote_buf** is a five-transistor OTA whose input devices are self-cascoded, and whose input pair differs in segment length, so that it adds a threshold difference (64 mV at tt) ("VREF level against drift"). VR is then 0.535 V at tt, not 0.6 V; VREF is 0.579 V.
 - **X = 5/8, Y = 1/2**, not X ≈ 2: IC9 is set for VR's flat point.
-- **CS**, a 25 fF cap_cmim in the start-up, arms it during a supply ramp ("Start-up during the supply ramp"; 50 fF until "Enable overshoot").
+- **CS**, the start-up's arming capacitor, arms it during a supply ramp ("Start-up during the supply ramp"): a 25 fF cap_cmim (50 fF until "Enable overshoot"), now an sg13_lv PMOS of nine 4/0.13 µm fingers with its gate on S and its diffusions and own n-well on VSS, not the gate-on-S NMOS that the architecture's review expected, which inverts above 0.2 V and leaks 12.5 nA of gate current at ff, 85 °C ("Supplies a chip can reach"). The design uses no cap_cmim any more.
 - **Two sense units** in the start-up (I0/4 against the sink's I0/32) and a bounded injector ("Enable overshoot").
 - **Pin wire loads**: the kit's cparasitic on EN and the TRIM pins too (10 fF each), besides the inter-block nets.
 - **lawmote_open**, a hierarchy cell with the whole circuit and VFB as a pin: the top cell ties VFB to VREF and the stability bench opens it, so both judge one netlist (review R15).
@@ -42,7 +42,7 @@ Each design failure met, its cause and its fix. Figures are from ngspice on the 
 
 - **What failed.** With EN tied high during a 100 µs VDD ramp, the core started 14 µs after the ramp's end (startup row 16.3 µs, sign-off run).
 - **Cause.** With no ENB reset, the sense node S floated and coupled up with VDD through the sense PMOS's drain junction and the inverter's PMOS gate, so the injector stayed off until leakage let S fall.
-- **Fix.** CS, a 50 fF MIM from S to VSS, holds S low while the supply rises: startup 0 µs at every corner and temperature (sign-off run).
+- **Fix.** CS, a 50 fF MIM from S to VSS (later 25 fF, and now a MOS capacitor: "Supplies a chip can reach"), holds S low while the supply rises: startup 0 µs at every corner and temperature (sign-off run).
 
 ## Settling tail from the pair's gate load
 
@@ -208,3 +208,20 @@ The trim (pins VTRIM4..VTRIM0, code = 8c + k; `netlist/lawmote_buf.sp`, stacks i
   - The model (model bench, extracted leaves): model_vref 0.95 / 1.29 / 0.89 mV at tt / ss / ff; it picks codes 15 / 7 / 24, the codes the transistors' search picks (model's trimmed err27 2.10 / 3.02 / 0.96 mV and errt 5.03 / 3.60 / 7.21 mV, against the transistors' 2.44 / 2.34 / 1.27 and 5.98 / 3.10 / 7.59 mV).
   - CI: the whole `.ci/run` took 2332 s (39 minutes), `signoff run signoff/lawmote.toml` 1973 s of it, over the aim of 30 minutes (`signoff/pending`, ci_time): the trim search's 20 samples at tt are each a 99 µs transient through every code (about 200 s) and a settle pass and sweep (about 35 s).
 - **KLayout temp folders (review R30).** Every KLayout run in the Makefile now gets its own TMPDIR, made and removed by the recipe. The kit's PCell library writes a fixed file into the temp folder while it loads, so parallel runs raced.
+
+## Supplies a chip can reach
+
+The top's supplies moved onto Metal4 straps, a VSS plate covers lawmote_ref and the VR and VGP wiring, the LEF follows the kit's SRAM macros, and the start-up's arming capacitor became a MOS capacitor, so the block draws nothing above Metal4 (review R30–R32). "--only" runs are `signoff run signoff/lawmote_ip.toml --only drc,lvs,lef` while drawing.
+
+- **KLayout runs that race (R30).** Two KLayout runs that load the kit's PCells at once break each other: the PCell library writes a fixed file into the temp folder. Every KLayout recipe of the Makefile runs with a temp folder of its own (`KLAYOUT_RUN`, `KLAYOUT_END`). Four leaf scripts started together with one shared temp folder failed in 4 of 6 rounds (6 of 24 runs: "PCell not found" after the library's FileNotFoundError); `make -j4 layout` in a clean clone, each run with its own folder, passed 6 of 6.
+- **A shield piece with no VSS rail.** The first VSS plate was cut from the VR and VGP wiring's outlines alone; the piece over VGP's drop left of the first VDD strap had no VSS rail under it, and the script stopped (LayoutError). Fix: the channel from the VGP track up to lawmote_ref belongs to the shield, so every piece crosses the channel's VSS rail and drops onto it.
+- **Via stacks off the 5 nm grid, and V1.c.** The first DRC run: 14 V1.c, 14 V1.c1 and about 140 off-grid errors. Cause: stack centres clamped to a target point off the grid, and one enclosure for every via level where Via1 needs 0.01 µm of Metal1 and Via2/Via3 0.005. Fix: centres snapped to 5 nm, the enclosure set per via level.
+- **VDD straps over VR inside the leaves.** The first placement checked only the top's own VR wiring: one VDD strap landed over lawmote_ref's VR track, 0.19 µm beside VR's Metal3 riser in the PMOS array, the other over lawmote_buf's VR strap. VR is referred to VSS, so a VDD strap over it couples supply noise into the reference. Fix: VR's metal is traced through each leaf, and no VDD strap comes within 1 µm of it (the straps at x 2.95 and 89.63 µm).
+- **Metal4 slit rule once the MIM is gone.** With the MIM stripped, DRC failed "Max. Metal4 width without requiring a slit = 30.00" (Slt.c): the MIM's keep-out hole had split a 33 µm plate piece. Fix: plate pieces are cut into columns at most 25 µm wide, 0.6 µm apart (0.6 µm slits over VR stay unshielded).
+- **A floating strap can pass LVS.** A strap left without its via stacks passes LVS if it carries no label: a net with no devices is dropped. Fix: each strap and each plate piece carries its own VDD or VSS label, so the sign-off sees the port open ("the port VDD is open: its labels at (4.35,38.34), (91.03,38.34) are not connected"); the planted fault `lawmote_top_vdd_strap_unstacked` is that slip.
+- **The Metal4 over the leaves (seen, not a failure).** It adds about 13 fF to VGN, 4–5 fF to VGC and S, 3.5 fF to VX, and 1.8–9.6 fF to the nets between blocks (VGP 7.98 → 17.53 fF, VR 16.01 → 23.37 fF; `make wires`). At tt, −20 °C the re-enable overshoot now crosses the 1 % band, so that edge's settling goes from 1.76 to 2.01 µs (`signoff sim signoff/lawmote_ip.toml ip_settle --corner tt`, whole IP extracted); the settle row (3 µs) holds. Without the leaves' inner-net share the models configuration read 1.78 µs there, 0.23 µs faster than the whole IP extracted; with it the two agree within 25 ns, so `make wires` writes that share too (`build/wires/lawmote_inner.sp`).
+- **The arming capacitor above Metal4 (R32).** CS was a 25 fF MIM, its VSS plate on Metal5 and S on TopMetal1, where a chip's grid and fill run: a stripe on S tied to VDD would keep the injector from ever firing, one tied to VSS would never let it go. Fix: CS is an sg13_lv PMOS, nine fingers of 4/0.13 µm, gate on S, diffusions and an n-well of its own on VSS (`netlist/lawmote_startup.sp`, `layout/lawmote_ref.py`), so nothing of it couples S to VDD; lawmote_ref now draws nothing above Metal3, at the same 70.84 × 26.46 µm. Its capacitance against S's voltage is read by `bench/startup_cap.sp` (a 1 MHz small signal on S swept from −0.1 to 1.3 V, C = −Im(I)/2πf, every other terminal at VSS, at −20, 27 and 85 °C and tt, ss, ff): 26.3–28.1 fF at S = 0 V and 25.7–27.2 fF at 0.6 V in the form the extraction gives (`pre_layout=0`), against the MIM's 25.9 fF; 37.9–40.6 fF at 0 V in the schematic form (`pre_layout=1`, the kit's own estimate of overlap and contact capacitance, which Magic's extraction here does not return). The NMOS that the review expected (gate on S, the rest on VSS) is not several times the MIM's area near 0 V: the same nine fingers give about 36 fF there, but it inverts above about 0.2 V (43–47 fC to take S to 1.0 V, against 26–28) and draws 12.5 nA of gate current at ff, 85 °C against the 57 nA sense current that holds S high. A PMOS with its well on S inverts above 0.3 V; an off NMOS's diffusion gives only about 0.26 fF/µm².
+- **A long-channel PMOS capacitor raised VREF's overshoot.** A first CS of one 4/3 µm PMOS (30 fF at S = 0) raised the settle bench's overshoot at ff from 2.25 / 2.53 / 1.80 % to 3.20 / 3.50 / 2.57 % (−20 / 27 / 85 °C), and at ss, 85 °C the re-enable edge's overshoot crossed the 1 % band (settling 1.40 → 1.74 µs). Cause: its n-well accumulates above about 0.7 V, 30 fF becomes 142 fF at 1.2 V, so taking S to 1.0 V needs 50–58 fC against the MIM's 26; the injector stays on about 13 ns longer and puts more charge on VGP. Fix: short fingers of 0.13 µm, flat up to 0.6 V (26.5–28 fC to 1.0 V).
+- **The capacitor's schematic form did not match its extraction.** An eight-finger CS written `w=32u ng=8` (28.5 fF) was extracted as eight `w=4u` devices with `pre_layout=0`, 23.5 fF: S released 4 ns sooner and ss, −20 °C's settling went from 2.35 to 2.47 µs. Cause: for extracted devices the kit shortens the gate overlap by about a third, expecting the extraction to add the gate-to-contact capacitance, which it does not here. Fix: the schematic writes the fingers as the extraction gives them (`ng=1 m=9`), and the size comes from the `pre_layout=0` reading.
+- **CS's pSD too close to the top tie rail.** The first drawing failed pSD.b at (49.14, 25.85): the PCell's pSD, 0.30 µm past its active, came 0.30 µm from the rail's against 0.31. Fix: CS 50 nm lower, and the script checks that spacing.
+- **Arming margin, read from the nets (seen, not a failure).** The startup row reads 0 µs with the MIM and with the new CS alike, so it shows no margin. The highest S/VDD before the injector fires during the bench's 100 µs ramp (the inverter switches near 0.5) is 0.099–0.166 with the new CS, 0.102–0.174 with the MIM and 0.112–0.371 with no CS at all (tt, ss, ff at −20 and 85 °C, scratch copies of the startup runs); the core releases at the same supply as with the MIM within 2 mV. With a 1 ms ramp (a scratch copy of the bench) the core starts at ss and ff, −20 and 85 °C every time. How much charge the injector delivers cuts both ways: more on S speeds the cold start at ss, −20 °C and raises the overshoot at ff; the final CS sits where the MIM did.
