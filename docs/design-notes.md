@@ -219,7 +219,7 @@ The top's supplies moved onto Metal4 straps, a VSS plate covers lawmote_ref and 
 - **VDD straps over VR inside the leaves.** The first placement checked only the top's own VR wiring: one VDD strap landed over lawmote_ref's VR track, 0.19 µm beside VR's Metal3 riser in the PMOS array, the other over lawmote_buf's VR strap. VR is referred to VSS, so a VDD strap over it couples supply noise into the reference. Fix: VR's metal is traced through each leaf, and no VDD strap comes within 1 µm of it (the straps at x 2.95 and 89.63 µm).
 - **Metal4 slit rule once the MIM is gone.** With the MIM stripped, DRC failed "Max. Metal4 width without requiring a slit = 30.00" (Slt.c): the MIM's keep-out hole had split a 33 µm plate piece. Fix: plate pieces are cut into columns at most 25 µm wide, 0.6 µm apart (0.6 µm slits over VR stay unshielded).
 - **A floating strap can pass LVS.** A strap left without its via stacks passes LVS if it carries no label: a net with no devices is dropped. Fix: each strap and each plate piece carries its own VDD or VSS label, so the sign-off sees the port open ("the port VDD is open: its labels at (4.35,38.34), (91.03,38.34) are not connected"); the planted fault `lawmote_top_vdd_strap_unstacked` is that slip.
-- **The Metal4 over the leaves (seen, not a failure).** It adds about 13 fF to VGN, 4–5 fF to VGC and S, 3.5 fF to VX, and 1.8–9.6 fF to the nets between blocks (VGP 7.98 → 17.53 fF, VR 16.01 → 23.37 fF; `make wires`). At tt, −20 °C the re-enable overshoot now crosses the 1 % band, so that edge's settling goes from 1.76 to 2.01 µs (`signoff sim signoff/lawmote_ip.toml ip_settle --corner tt`, whole IP extracted); the settle row (3 µs) holds. Without the leaves' inner-net share the models configuration read 1.78 µs there, 0.23 µs faster than the whole IP extracted; with it the two agree within 25 ns, so `make wires` writes that share too (`build/wires/lawmote_inner.sp`).
+- **The Metal4 over the leaves (seen, not a failure).** It adds about 13 fF to VGN, 4–5 fF to VGC and S, 3.5 fF to VX, and 1.8–9.6 fF to the nets between blocks (VGP 7.98 → 17.53 fF, VR 16.01 → 23.37 fF; `make wires`). At tt, −20 °C the re-enable overshoot now crosses the 1 % band, so that edge's settling goes from 1.76 to 2.01 µs (`signoff sim signoff/lawmote_ip.toml ip_settle --corner tt`, whole IP extracted); the settle row (3 µs) holds. In the first fresh-clone `.ci/run` after the change (30c8581) ip_settle reads 2.03 / 1.82 / 1.65 µs at tt, 2.34 / 1.77 / 1.73 µs at ss and 2.02 / 1.76 / 1.51 µs at ff (−20 / 27 / 85 °C), the worst overshoot 3.00 % (ff, 27 °C; 5 % row); at ss, 85 °C the trim's settling budget is now missed by 0.01 µs (`signoff/pending`). Without the leaves' inner-net share the models configuration read 1.78 µs there, 0.23 µs faster than the whole IP extracted; with it the two agree within 25 ns, so `make wires` writes that share too (`build/wires/lawmote_inner.sp`).
 - **The arming capacitor above Metal4 (R32).** CS was a 25 fF MIM, its VSS plate on Metal5 and S on TopMetal1, where a chip's grid and fill run: a stripe on S tied to VDD would keep the injector from ever firing, one tied to VSS would never let it go. Fix: CS is an sg13_lv PMOS, nine fingers of 4/0.13 µm, gate on S, diffusions and an n-well of its own on VSS (`netlist/lawmote_startup.sp`, `layout/lawmote_ref.py`), so nothing of it couples S to VDD; lawmote_ref now draws nothing above Metal3, at the same 70.84 × 26.46 µm. Its capacitance against S's voltage is read by `bench/startup_cap.sp` (a 1 MHz small signal on S swept from −0.1 to 1.3 V, C = −Im(I)/2πf, every other terminal at VSS, at −20, 27 and 85 °C and tt, ss, ff): 26.3–28.1 fF at S = 0 V and 25.7–27.2 fF at 0.6 V in the form the extraction gives (`pre_layout=0`), against the MIM's 25.9 fF; 37.9–40.6 fF at 0 V in the schematic form (`pre_layout=1`, the kit's own estimate of overlap and contact capacitance, which Magic's extraction here does not return). The NMOS that the review expected (gate on S, the rest on VSS) is not several times the MIM's area near 0 V: the same nine fingers give about 36 fF there, but it inverts above about 0.2 V (43–47 fC to take S to 1.0 V, against 26–28) and draws 12.5 nA of gate current at ff, 85 °C against the 57 nA sense current that holds S high. A PMOS with its well on S inverts above 0.3 V; an off NMOS's diffusion gives only about 0.26 fF/µm².
 - **A long-channel PMOS capacitor raised VREF's overshoot.** A first CS of one 4/3 µm PMOS (30 fF at S = 0) raised the settle bench's overshoot at ff from 2.25 / 2.53 / 1.80 % to 3.20 / 3.50 / 2.57 % (−20 / 27 / 85 °C), and at ss, 85 °C the re-enable edge's overshoot crossed the 1 % band (settling 1.40 → 1.74 µs). Cause: its n-well accumulates above about 0.7 V, 30 fF becomes 142 fF at 1.2 V, so taking S to 1.0 V needs 50–58 fC against the MIM's 26; the injector stays on about 13 ns longer and puts more charge on VGP. Fix: short fingers of 0.13 µm, flat up to 0.6 V (26.5–28 fC to 1.0 V).
 - **The capacitor's schematic form did not match its extraction.** An eight-finger CS written `w=32u ng=8` (28.5 fF) was extracted as eight `w=4u` devices with `pre_layout=0`, 23.5 fF: S released 4 ns sooner and ss, −20 °C's settling went from 2.35 to 2.47 µs. Cause: for extracted devices the kit shortens the gate overlap by about a third, expecting the extraction to add the gate-to-contact capacitance, which it does not here. Fix: the schematic writes the fingers as the extraction gives them (`ng=1 m=9`), and the size comes from the `pre_layout=0` reading.
