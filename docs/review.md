@@ -33,8 +33,8 @@ One line for each finding of the design reviews (R1–R12 of the plan, R13–R18
 | R26 | the trim cannot land before it is drawn | the trim's schematic (`netlist/lawmote_buf.sp`, stacks from `lawmote/vtrim.py`), the buffer's and the top's scripts (VTRIM4..VTRIM0 pins in the LEF) and every bench at the mid code land in one change; a first integration (commit 90fbdc4) was taken back out while DC operating points at ss failed, and came back with the fixes of R24 and the buffer's tree leakage | `.ci/run` on a fresh clone of e09a449: SIGNOFF PASS for lawmote (every row, the trim's rows and the trim fault vtrim_bits_exchanged caught by vtrim_order), lawmote_ip, lawmote_buf, lawmote_bias, lawmote_en and lawmote_ref (DRC, LVS, lef) |
 | R27 | a ratio trim of matched MOS devices breaks the drift | every trim stack has W/L = 0.50 within 0.8 % and differs only in segment length (`tests/test_vtrim.py::test_every_stack_has_the_same_ratio`); no DC load on the OTA's output (the pass trees drive gates only); the drift at every code (`make vtrim-tempco`, docs/design-notes.md) and at the code the search picks (rows trim_drift, trim_drift_samples) | every code at tt holds the drift row: 50.1–65.4 ppm/°C over codes 0–15, 91.4–94.2 over 16–23 and 136.7–139.1 over 24–31 (each coarse stack adds 30–45 ppm/°C: not flat for the shortest segments); at the picked codes 65.4 / 69.5 / 200.1 ppm/°C at tt / ss / ff and 34.7–146.9 over the 20 tt samples (sign-off run), all ≤ 250; `make vtrim-tempco` at ss and ff not run |
 | R28 | trim range against step | bench `vtrim` (every code at 27 °C) with the rows vtrim_order, vtrim_step, vtrim_reach_down and vtrim_reach_up; the search's rows trim_err27 and trim_errt at each corner and over 20 fixed-seed samples at tt | steps 6.13–7.10 mV (tt), 4.16–7.33 mV (ss), 5.80–8.86 mV (ff), in order and at most 10 mV; reach −98.5 / +106.3, −102.6 / +101.6, −92.6 / +103.9 mV from the mid code; trimmed err27 2.44 / 2.34 / 1.27 mV and errt 5.98 / 3.10 / 7.59 mV at tt / ss / ff; over the 20 tt samples err27 ≤ 3.77 mV (σ 1.20) and errt ≤ 6.65 mV (σ 1.69), codes 13–18 (sign-off run): met. The 100-sample searches at ss and ff were not run |
-| R30 | CI fails at random when two KLayout runs load the kit's PCells at once | every KLayout recipe in the Makefile runs with a temp folder of its own, made and removed by the recipe (`KLAYOUT_RUN`, `KLAYOUT_END`); so do the sign-off's fault builds, which call those recipes | `make -j4 layout` in a clean clone of 444a024, six times: 6 of 6 passed; the four leaf scripts started together with one shared temp folder, six times: 4 of 6 rounds failed (6 of 24 runs, "PCell not found"); three fresh-clone `.ci/run` runs in a row: CI_TIMES |
-| R31 | no chip flow can power Lawmote (supplies on Metal2 stubs under an obstruction of every layer) | `layout/lawmote.py` draws VDD and VSS as upright Metal4 straps, 2.8 µm wide, across the whole block (VDD at x 2.95 and 89.63 µm, VSS at 40.43 and 99.44 µm), each dropped by via stacks onto the channel's rails and the leaves' own, and a VSS plate over lawmote_ref and the VR and VGP wiring; the LEF gives VDD and VSS one PORT a strap (`USE POWER`, `USE GROUND`), VREF and IBIAS `USE ANALOG`, each input's `ANTENNAGATEAREA` from the gates it drives in the schematic (`layout/lawmote_netlist.py`, `tests/test_gate_area.py`), OBS on Metal1 to Metal4 only with the straps left clear; `make wires` takes the top's share on every leaf net (`tests/test_wires.py`); the planted fault `lawmote_top_vdd_strap_unstacked` (one VDD strap without its stacks, `fails = "lvs"`) | `signoff run signoff/lawmote_ip.toml`: the lef check (size, pins, every metal under a PIN or OBS), DRC and LVS pass, and LVS catches the strap fault ("the port VDD is open"); every row with the Metal4 in, first fresh-clone `.ci/run` of 30c8581 (SIGNOFF PASS in all six configurations): ip_settle worst 2.339 µs at ss, −20 °C (2.343 before the straps), settle 2.343 µs (2.351), settle_overshoot 2.98 % at ff, 27 °C (2.53), phase_margin 76.65° (76.69), iddq_off 13.21 nA (13.21); ip_settle at tt, −20 °C 2.03 µs (1.76: the re-enable overshoot now crosses the 1 % band, docs/design-notes.md); the kit's OpenROAD flow placing and powering the block is not run here (the chip-flow views, R33, come next) |
+| R30 | CI fails at random when two KLayout runs load the kit's PCells at once | every KLayout recipe in the Makefile runs with a temp folder of its own, made and removed by the recipe (`KLAYOUT_RUN`, `KLAYOUT_END`); so do the sign-off's fault builds, which call those recipes | `make -j4 layout` in a clean clone of 444a024, six times: 6 of 6 passed; the four leaf scripts started together with one shared temp folder, six times: 4 of 6 rounds failed (6 of 24 runs, "PCell not found"); three fresh-clone `.ci/run` runs in a row with an empty HOME, each SIGNOFF PASS in all six configurations: 30c8581 in 3072 s (the corner crossings and a mismatch run beside it), 1888411 in 2551 s, and the commit that records these two (its time in the closing record of this change) |
+| R31 | no chip flow can power Lawmote (supplies on Metal2 stubs under an obstruction of every layer) | `layout/lawmote.py` draws VDD and VSS as upright Metal4 straps, 2.8 µm wide, across the whole block (VDD at x 2.95 and 89.63 µm, VSS at 40.43 and 99.44 µm), each dropped by via stacks onto the channel's rails and the leaves' own, and a VSS plate over lawmote_ref and the VR and VGP wiring; the LEF gives VDD and VSS one PORT a strap (`USE POWER`, `USE GROUND`), VREF and IBIAS `USE ANALOG`, each input's `ANTENNAGATEAREA` from the gates it drives in the schematic (`layout/lawmote_netlist.py`, `tests/test_gate_area.py`), OBS on Metal1 to Metal4 only with the straps left clear; `make wires` takes the top's share on every leaf net (`tests/test_wires.py`); the planted fault `lawmote_top_vdd_strap_unstacked` (one VDD strap without its stacks, `fails = "lvs"`) | `signoff run signoff/lawmote_ip.toml`: the lef check (size, pins, every metal under a PIN or OBS), DRC and LVS pass, and LVS catches the strap fault ("the port VDD is open"); every row with the Metal4 in, first fresh-clone `.ci/run` of 30c8581 (SIGNOFF PASS in all six configurations): ip_settle worst 2.339 µs at ss, −20 °C (2.343 before the straps), settle 2.343 µs (2.351), settle_overshoot 2.98 % at ff, 27 °C (2.53), phase_margin 76.65° (76.69), iddq_off 13.21 nA (13.21); ip_settle at tt, −20 °C 2.03 µs (1.76: the re-enable overshoot now crosses the 1 % band, docs/design-notes.md); the kit's antenna deck (`run_drc.py --antenna_only`, one thread) on the assembled top: no violation; the kit's OpenROAD flow placing and powering the block is not run here (the chip-flow views, R33, come next) |
 | R32 | the start-up's arming MIM reaches Metal5 and TopMetal1 | CS is an sg13_lv PMOS of nine 4/0.13 µm fingers, gate on S, diffusions and its own n-well on VSS, in `netlist/lawmote_startup.sp` and `layout/lawmote_ref.py` alike; lawmote_ref draws nothing above Metal3; its capacitance against S's voltage is read by `bench/startup_cap.sp` (26.3–28.1 fF at S = 0, 25.7–27.2 fF at 0.6 V, tt/ss/ff and −20–85 °C, extracted form; the MIM 25.9 fF) | shapes on Via4, Metal5, TopVia1, TopMetal1 and above in the top's GDS: 0 (KLayout count of `build/gds/lawmote.gds`); the lef check's cover item passes with OBS on Metal1 to Metal4 only; `signoff run signoff/lawmote_ref.toml` SIGNOFF PASS (vr_drift 48.32 / 67.16 / 116.60 ppm/°C at tt / ss / ff, unchanged); in the first fresh-clone `.ci/run` of 30c8581 the startup row reads 0 µs at tt, ss and ff, −20 and 85 °C, and the sign-off's fault check catches startup_sense_polarity (30 µs); the highest S/VDD before the injector fires in the supply ramp is 0.099–0.166 (0.102–0.174 with the MIM; scratch probes of the startup runs); the flow bench's count of Lawmote's shapes above Metal4 is not built yet (chip-flow views) |
 | R33 | the stock flow buffers the analog outputs | open: the chip-flow views and bench are not built | no test or run yet |
 | R34 | no row catches a fast-wake boost that never ends | open: the fast wake is not built | no test or run yet |
