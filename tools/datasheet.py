@@ -1068,7 +1068,7 @@ PINS = """| pin | kind | meaning |
 | VDD, VSS | supply | 1.08–1.32 V; VSS is the substrate |
 | EN | in, CMOS level | 1 = on; 0 powers every block down and pulls VREF to VSS |
 | TRIM2..TRIM0 | in, static | IBIAS = 50 nA·(4 + code)/8; code 4 (100) is nominal; every row is taken at code 4 (before trim) |
-| VTRIM4..VTRIM0 | in, static | VREF trim code = 8·c + k, 0..31: c = VTRIM4..VTRIM3 picks the coarse stack on the buffer's VREF side, k = VTRIM2..VTRIM0 the fine stack on its VR side; VREF rises with the code (section VREF trim); the mid code 15 (01111) is the untrimmed VREF, at which every locked row is taken |
+| VTRIM4..VTRIM0 | in, static | VREF trim code = 8·c + k, 0..31: c = VTRIM4..VTRIM3 picks the coarse stack on the buffer's VREF side, k = VTRIM2..VTRIM0 the fine stack on its VR side; VREF rises with the code (section VREF trim); the mid code 15 (01111) is the untrimmed VREF, at which every locked row is taken. {headroom} |
 | VREF | out | buffered reference near 0.60 V, load up to 2 pF |
 | IBIAS | out | 50 nA sourced from VDD into a node held near 0.5 V (a consumer's NMOS diode; the benches use a 0.5 V source) |"""
 
@@ -1169,6 +1169,16 @@ def model_trim_table(trim, wake):
                      + [f"| {a} | {b} | model |" for a, b in rows])
 
 
+def trim_headroom(search):
+    """The codes that fail at low supply and cold, in words, and the code the search picks at ss."""
+    if "ss" not in search:
+        raise DatasheetError("trim_search: no run at ss, whose picked code the VREF trim text names")
+    return (f"The codes trim VREF to {TRIM_TARGET_V:.3f} V. At ss, 1.08 V and −20 °C the high codes fail to "
+            f"settle within 3 µs of EN (codes 21, 23, 27 and 31 fail, and code 31 does not settle at all), "
+            f"because the coarse tree's NMOS pass devices run out of gate drive; a part trimmed to "
+            f"{TRIM_TARGET_V:.3f} V picks code {int(search['ss']['code'])} there.")
+
+
 def trim_section(run, vtrim, search, samples, model_path, model, mtrim, kind, by_name, link):
     """The lines of the section "VREF trim"."""
     nominal, corners = run.nominal()[0], run.corners
@@ -1186,7 +1196,8 @@ def trim_section(run, vtrim, search, samples, model_path, model, mtrim, kind, by
          f"(vtrim bench). The mid code {TRIM_MID} (VTRIM3..VTRIM0 high, VTRIM4 low) gives the untrimmed VREF: "
          f"every locked row of the specification is taken there. A part is trimmed at {temp:g} °C by the "
          f"code nearest {TRIM_TARGET_V:.3f} V, as the trim_search bench does it: a transient through every "
-         f"code picks the code, then a DC sweep over −20..85 °C at that code, on the same part.", "",
+         f"code picks the code, then a DC sweep over −20..85 °C at that code, on the same part. "
+         f"{trim_headroom(search)}", "",
          f"Per corner, at {temp:g} °C and the corner's supply, from {run.text()}: the steps, the reach below "
          f"and above the mid code and VREF there from the vtrim bench (the figures and `print vr` of run.log "
          f"in {folders['vtrim']}, source {kind['vtrim']}); the picked code, VREF at {temp:g} °C at that "
@@ -1355,7 +1366,7 @@ def build(root=ROOT):
         d.append(f"- The trim search's samples at {corner}: " + (got[1] + f", `{TRIM}/{corner}/`." if got else
                  f"`make trim-samples CORNER={corner}` has not been run here (no `{TRIM}/{corner}.json`)."))
     d += ["",
-         "## Pins (top cell `lawmote`, `netlist/lawmote.sp`)", "", PINS, "",
+         "## Pins (top cell `lawmote`, `netlist/lawmote.sp`)", "", PINS.format(headroom=trim_headroom(search)), "",
          "## Power-down and enable", "", POWER_DOWN, "",
          "## Electrical characteristics", "",
          "Every locked row of the specification (`signoff/lawmote.limits.toml` and the drawn blocks' "

@@ -1,6 +1,6 @@
 # Lawmote
 
-Lawmote is a duty-cycled, all-MOS voltage reference near 0.6 V with a 50 nA bias output: a hard IP block on IHP SG13G2 (sg13_lv MOS only, VDD 1.08–1.32 V, −20 to 85 °C) for the sleep-mode supervisor of a power-management chip, which needs VREF settled within 3 µs of EN. Its technique is EKV inversion-factor compensation: a self-biased specific-current generator makes I0 = Q·IS, and a mirror X feeds a diode of Y stacked units at the fixed inversion coefficient Q·X/Y, so that VR = VT0 + 2n·Ut·√(QX/Y) and the PTAT term offsets VT0's drift; VR sits at that flat point (about 0.535 V at tt), and the unity-gain buffer, whose input pair differs only in segment length, adds a threshold difference of about 62 mV to give VREF ≈ 0.60 V. That difference is also the VREF trim: each input is one of several stacks of equal W/L and other segment lengths, chosen through their gates by the pins VTRIM4..VTRIM0 (32 codes about 6.6 mV apart, the mid code 15 untrimmed), so a part trimmed once at 27 °C to the code nearest 0.600 V keeps its drift (bench `trim_search`). Every block is drawn, each by its own short klayout.db script, and the top cell `lawmote` is assembled from their GDS with a LEF abstract (`layout/lawmote.py`, 110.25 × 76.68 µm = 8454 µm²; picture `docs/lawmote_layout.png`): every row is judged with all four leaves simulated from their extracted layouts and the wiring between them, and the top's Metal4 over them, from the assembly's extraction, and the whole IP, extracted as one, meets the settling row on its own. A Python model (`lawmote/model.py`, full EKV charge relation, VT0, IS and n from extraction sweeps that the sign-off simulates at each corner) follows VREF over temperature within the 4 mV of row model_vref at every corner (its figures, and the datasheet `docs/datasheet.md`, come from the runs named in the table below).
+Lawmote is a duty-cycled, all-MOS voltage reference near 0.6 V with a 50 nA bias output: a hard IP block on IHP SG13G2 (sg13_lv MOS only, VDD 1.08–1.32 V, −20 to 85 °C) for the sleep-mode supervisor of a power-management chip, which needs VREF settled within 3 µs of EN. Its technique is EKV inversion-factor compensation: a self-biased specific-current generator makes I0 = Q·IS, and a mirror X feeds a diode of Y stacked units at the fixed inversion coefficient Q·X/Y, so that VR = VT0 + 2n·Ut·√(QX/Y) and the PTAT term offsets VT0's drift; VR sits at that flat point (about 0.535 V at tt), and the unity-gain buffer, whose input pair differs only in segment length, adds a threshold difference of about 62 mV to give VREF ≈ 0.60 V. That difference is also the VREF trim: each input is one of several stacks of equal W/L and other segment lengths, chosen through their gates by the pins VTRIM4..VTRIM0 (32 codes about 6.6 mV apart, the mid code 15 untrimmed), so a part is trimmed once at 27 °C to the code nearest 0.600 V (bench `trim_search`); each coarse step adds drift, so at ff the picked code 24 has 200 ppm/°C against 134 at the mid code (rows trim_drift and drift, extracted, in the table below). Every block is drawn, each by its own short klayout.db script, and the top cell `lawmote` is assembled from their GDS with a LEF abstract (`layout/lawmote.py`, 110.25 × 76.68 µm = 8454 µm²; picture `docs/lawmote_layout.png`): every row is judged with all four leaves simulated from their extracted layouts and the wiring between them, and the top's Metal4 over them, from the assembly's extraction, and the whole IP, extracted as one, meets the settling row on its own. A Python model (`lawmote/model.py`, full EKV charge relation, VT0, IS and n from extraction sweeps that the sign-off simulates at each corner) follows VREF over temperature within the 4 mV of row model_vref at every corner (its figures, and the datasheet `docs/datasheet.md`, come from the runs named in the table below).
 
 ```
                     ┌─ lawmote_ref (drawn, 70.8 x 26.5 um) ──────────────────┐ ┌─ lawmote_buf (36.4 x 48.8) ─┐
@@ -114,7 +114,7 @@ Longer runs, outside CI, each writing its record into `docs/`:
 | VDD, VSS | supply, Metal4 | 1.08–1.32 V; VSS is the substrate. Each is two upright Metal4 straps 2.8 µm wide across the block's whole height, one LEF PORT each (as drawn: VDD at x 2.95–5.75 and 89.63–92.43 µm, VSS at 40.43–43.23 and 99.44–102.24 µm; `make layout` prints them), so a horizontal Metal5 stripe of a macro grid crossing the block meets both; each strap comes down by via stacks onto the channel's VDD or VSS rail and the leaves' own rails. A VSS plate on Metal4 between them covers lawmote_ref and the VR and VGP wiring; the LEF obstructs Metal1 to Metal4 (all but the straps) and nothing above |
 | EN | in, CMOS, right edge | 1 = on; 0 powers every block down and pulls VREF to VSS |
 | TRIM2..TRIM0 | in, static, left edge | IBIAS = 50 nA·(4 + code)/8; code 4 (100) is nominal; every row is taken at code 4 |
-| VTRIM4..VTRIM0 | in, static, right edge | VREF trim code = 8·(VTRIM4..3) + (VTRIM2..0), 0..31, VREF rising about 6.6 mV a code; the mid code 15 (VTRIM3..0 high, VTRIM4 low) is the untrimmed VREF, at which every locked row is taken; trimmed at 27 °C to the code nearest 0.600 V (bench `trim_search`) |
+| VTRIM4..VTRIM0 | in, static, right edge | VREF trim code = 8·(VTRIM4..3) + (VTRIM2..0), 0..31, VREF rising about 6.6 mV a code; the mid code 15 (VTRIM3..0 high, VTRIM4 low) is the untrimmed VREF, at which every locked row is taken; trimmed at 27 °C to the code nearest 0.600 V (bench `trim_search`). At ss, 1.08 V and −20 °C the high codes fail to settle within 3 µs of EN (codes 21, 23, 27 and 31 fail, and code 31 does not settle at all), because the coarse tree's NMOS pass devices run out of gate drive; a part trimmed to 0.600 V picks code 7 there |
 | VREF | out, analog, right edge | buffered reference, 0.60 V at tt (0.53–0.67 V over the corners), load up to 2 pF |
 | IBIAS | out, analog, left edge | 50 nA sourced from VDD into a node held near 0.5 V |
 

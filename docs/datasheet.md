@@ -27,7 +27,7 @@ Every figure names its run and its source: **extracted** is a circuit simulated 
 | VDD, VSS | supply | 1.08–1.32 V; VSS is the substrate |
 | EN | in, CMOS level | 1 = on; 0 powers every block down and pulls VREF to VSS |
 | TRIM2..TRIM0 | in, static | IBIAS = 50 nA·(4 + code)/8; code 4 (100) is nominal; every row is taken at code 4 (before trim) |
-| VTRIM4..VTRIM0 | in, static | VREF trim code = 8·c + k, 0..31: c = VTRIM4..VTRIM3 picks the coarse stack on the buffer's VREF side, k = VTRIM2..VTRIM0 the fine stack on its VR side; VREF rises with the code (section VREF trim); the mid code 15 (01111) is the untrimmed VREF, at which every locked row is taken |
+| VTRIM4..VTRIM0 | in, static | VREF trim code = 8·c + k, 0..31: c = VTRIM4..VTRIM3 picks the coarse stack on the buffer's VREF side, k = VTRIM2..VTRIM0 the fine stack on its VR side; VREF rises with the code (section VREF trim); the mid code 15 (01111) is the untrimmed VREF, at which every locked row is taken. The codes trim VREF to 0.600 V. At ss, 1.08 V and −20 °C the high codes fail to settle within 3 µs of EN (codes 21, 23, 27 and 31 fail, and code 31 does not settle at all), because the coarse tree's NMOS pass devices run out of gate drive; a part trimmed to 0.600 V picks code 7 there. |
 | VREF | out | buffered reference near 0.60 V, load up to 2 pF |
 | IBIAS | out | 50 nA sourced from VDD into a node held near 0.5 V (a consumer's NMOS diode; the benches use a 0.5 V source) |
 
@@ -195,7 +195,7 @@ IBIAS into 0.5 V at each trim code, each held 3 µs and read over its last 0.5 �
 
 ## VREF trim
 
-The pins VTRIM4..VTRIM0 (static, CMOS levels) set the VREF trim code = 8·c + k, 0..31: c = VTRIM4..VTRIM3 selects one of four coarse input stacks on the buffer's VREF side, k = VTRIM2..VTRIM0 one of eight fine stacks on its VR side (`netlist/lawmote_buf.sp`, `lawmote/vtrim.py`). The stacks differ in threshold, not in W/L, so VREF rises with the code: 6.61 mV a step on average from code 0 to 31 at tt, 27 °C (vtrim bench). The mid code 15 (VTRIM3..VTRIM0 high, VTRIM4 low) gives the untrimmed VREF: every locked row of the specification is taken there. A part is trimmed at 27 °C by the code nearest 0.600 V, as the trim_search bench does it: a transient through every code picks the code, then a DC sweep over −20..85 °C at that code, on the same part.
+The pins VTRIM4..VTRIM0 (static, CMOS levels) set the VREF trim code = 8·c + k, 0..31: c = VTRIM4..VTRIM3 selects one of four coarse input stacks on the buffer's VREF side, k = VTRIM2..VTRIM0 one of eight fine stacks on its VR side (`netlist/lawmote_buf.sp`, `lawmote/vtrim.py`). The stacks differ in threshold, not in W/L, so VREF rises with the code: 6.61 mV a step on average from code 0 to 31 at tt, 27 °C (vtrim bench). The mid code 15 (VTRIM3..VTRIM0 high, VTRIM4 low) gives the untrimmed VREF: every locked row of the specification is taken there. A part is trimmed at 27 °C by the code nearest 0.600 V, as the trim_search bench does it: a transient through every code picks the code, then a DC sweep over −20..85 °C at that code, on the same part. The codes trim VREF to 0.600 V. At ss, 1.08 V and −20 °C the high codes fail to settle within 3 µs of EN (codes 21, 23, 27 and 31 fail, and code 31 does not settle at all), because the coarse tree's NMOS pass devices run out of gate drive; a part trimmed to 0.600 V picks code 7 there.
 
 Per corner, at 27 °C and the corner's supply, from signoff run signoff/lawmote.toml (`build/signoff/lawmote`, values.csv of 2026-12-26 08:33 UTC): the steps, the reach below and above the mid code and VREF there from the vtrim bench (the figures and `print vr` of run.log in `build/signoff/lawmote/spec/vtrim/tt_temp_27/`, `build/signoff/lawmote/spec/vtrim/ss_temp_27/`, `build/signoff/lawmote/spec/vtrim/ff_temp_27/`, source extracted); the picked code, VREF at 27 °C at that code, err27 = |VREF − 0.600 V| there, errt = the largest |VREF − 0.600 V| over −20..85 °C and the box drift at that code from the trim_search bench (command.log and trim_sweep.raw in `build/signoff/lawmote/spec/trim_search/tt_temp_27/`, `build/signoff/lawmote/spec/trim_search/ss_temp_27/`, `build/signoff/lawmote/spec/trim_search/ff_temp_27/`, source extracted). The project's rows on these figures (vtrim_*, trim_*) and the run's verdicts are in the table of electrical characteristics.
 

@@ -1,6 +1,6 @@
 # Lawmote review table
 
-One line for each finding of the design reviews (R1–R12 of the plan, R13–R18 of the first circuit, R19–R23 of the plan for the drawn block and the model, R24–R29 of the review of the model and the drawn reference and of the plan for the whole IP and the trim; R26–R28 belong to the VREF trim; R30–R36 of the review of the whole IP drawn and of the plan for the chip-flow views and the fast wake), with the test or run that shows it and its result. "Sign-off run of the model" is `signoff run signoff/lawmote.toml` on 2026-12-25 with the model bench and the X-mirror fault in it (SIGNOFF PASS; its figures are in the README's table and `docs/datasheet.md`). "Sign-off run" is `signoff run signoff/lawmote.toml` on 2026-12-25 (last in `.ci/run` on a fresh clone of e1a3af5) with lawmote_ref simulated from its extracted layout and the bias bank, buffer and enable buffer from their schematics (the README's table); "drawn-block run" is `signoff run signoff/lawmote_ref.toml` on the same day. Rows R1–R12 first gave their results on the schematic; where the extracted figures differ they are given.
+One line for each finding of the design reviews (R1–R12 of the plan, R13–R18 of the first circuit, R19–R23 of the plan for the drawn block and the model, R24–R29 of the review of the model and the drawn reference and of the plan for the whole IP and the trim; R26–R28 belong to the VREF trim; R30–R36 of the review of the whole IP drawn and of the plan for the chip-flow views and the fast wake; R37–R47 of the review of the VREF trim and the Metal4 supplies and of the plan for the curvature branch and the faster sign-off), with the test or run that shows it and its result. "Sign-off run of the model" is `signoff run signoff/lawmote.toml` on 2026-12-25 with the model bench and the X-mirror fault in it (SIGNOFF PASS; its figures are in the README's table and `docs/datasheet.md`). "Sign-off run" is `signoff run signoff/lawmote.toml` on 2026-12-25 (last in `.ci/run` on a fresh clone of e1a3af5) with lawmote_ref simulated from its extracted layout and the bias bank, buffer and enable buffer from their schematics (the README's table); "drawn-block run" is `signoff run signoff/lawmote_ref.toml` on the same day. Rows R1–R12 first gave their results on the schematic; where the extracted figures differ they are given.
 
 | id | finding | test or run that shows it | result |
 |---|---|---|---|
@@ -40,3 +40,14 @@ One line for each finding of the design reviews (R1–R12 of the plan, R13–R18
 | R34 | no row catches a fast-wake boost that never ends | open: the fast wake is not built | no test or run yet |
 | R35 | the charge aim binds where the settling aim does not | open: the fast wake is not built | no test or run yet |
 | R36 | the model's wake figures would show the fast mode as worse | open: the fast wake is not built | no test or run yet |
+| R37 | the specification is not built (the curvature-correction branch) | open: architecture step 7, not built | no test or run yet |
+| R38 | CI over its aim of 30 minutes | open: architecture step 7, not built | no test or run yet |
+| R39 | the trim adds drift where it trims most (200 ppm/°C at ff's code 24) | open: architecture step 7, not built | no test or run yet |
+| R40 | the top is half empty | open: architecture, "Beyond"; not built | no test or run yet |
+| R47 | the trim's pass trees cap VREF at low supply and cold | open (architecture step 7): the README's and datasheet's VTRIM text names the codes failing at ss, 1.08 V, −20 °C | no bench or row yet |
+| R41 | the settling margin halved with the trim | open: architecture step 9 (fast wake), not built | no test or run yet |
+| R42 | the plan turned the ff knob the wrong way | open: architecture step 7, not built | no test or run yet |
+| R43 | tightened sampled rows that no branch can meet | open: architecture step 7, not built | no test or run yet |
+| R44 | a planted branch fault that moves no row | open: architecture step 7, not built | no test or run yet |
+| R45 | a σ budget inside the noise | open: architecture step 7, not built | no test or run yet |
+| R46 | the faster sign-off as written falls short | open: architecture step 7, not built | no test or run yet |
