@@ -183,6 +183,7 @@ The trim (pins VTRIM4..VTRIM0, code = 8c + k; `netlist/lawmote_buf.sp`, stacks i
 - **DC operating points at ss, −20 °C (fixed).** In the trial, with every block extracted, the drift, line and stability benches and the model's sweep all ran at ss. In each, dynamic gmin, true gmin and source stepping failed, and ngspice fell back to a transient operating point, which the log check rejects (R24). Tried on the stability deck, all with the fallback: gminfactor 1.5, 2, 2.5, 3.5, 4, 5, 6 and 8; gminsteps=50; srcsteps 100 and 1000; itl1/itl2 of 5000; pivrel; rshunt of 1e10 to 1e13 (1e10 converged, but to VREF = 0.18 V); guesses on the 91 named nets at their settled values. Two removals from the extracted deck did not help either: the unselected stacks, and the pass trees (the chosen gates tied straight to the inputs). The untrimmed design also falls back at ss on its schematics but converges extracted (`signoff sim … stability --corner ss`, both runs today), so the fold the R24 note describes lies near. What works: a guess on every node at its value from a settled transient (417 nodes). Plain Newton then converges in 2 s with no stepping, and the phase margin is 76.5°. Fix (made): every DC and AC bench takes its operating point in two passes, a settled transient that writes a guess for every node, then the analysis (`lawmote/settled.py`; "Bench and measurement"). Continuation does not help either: a DC sweep of temperature from 85 °C downward (stability deck at ss, trial, extracted) converges at 85 °C by gmin stepping, then loses its branch between −10 and −15 °C, where every kind of stepping fails. Yet the settled transient at −20 °C is an operating point that Newton accepts. So the DC solution curve, as ngspice follows it, is lost near −15 °C at ss; the two-pass sweeps now start at −20 °C from the settled guesses and follow the curve upward, and converge at every corner.
 - **Settling at ss: the budget of 0.3 µs more is missed** (the settle row, ≤ 3 µs, holds). In the trial, ip_settle on the whole extracted IP took 2.33 µs at ss, −20 °C, against 1.575 µs untrimmed, and the other ss temperatures were over the budget too (1.78 and 1.52 µs against 1.30 and 1.18). First cause found: the stacks' short segments put the VR side's gate voltage about 95 mV above the old 2/4 µm device (stack sweep at ss, −20 °C: 685 mV against about 590 mV), and the tail node sits at 0.14 V when settled (0.24 V before). But a tail that needs less headroom does not help: a tail unit's current at 0.05 / 0.1 / 0.2 V is 68 / 81 / 87 % of its current at 0.4 V. Probing the IP run showed VR itself rising more slowly than untrimmed (0.467 V against 0.505 V at 2.6 µs): while the pair is still off, the upper input device's gate (32/4 µm, 128 µm²) is a plain load on VR, which the core charges with about 145 nA, and the higher gate voltage keeps the pair off longer. Attempts, each recorded: (1) tail 18 units instead of 15, 2.33 µs (schematic, from 2.55); (2) every stack at W/L = 1 (5.4/5.4 µm), 2.74 µs (schematic; twice the gate area); (3) the mid code's VR-side stack at a quarter of the area, 2.28 µs (schematic, VREF −10 mV); (4) the fine set on fewer, longer segments to lower the gate voltage: no table met steps of 1–10 mV at tt, ss and ff with a useful drop (2556 candidate stacks swept; each segment adds about 6.5 mV, and with few segments that spreads ±20–25 % between ss and ff); (5) the upper devices at the same W/L of 8 on a shorter length, less gate on VR. IP runs at ss, −20 / 27 / 85 °C against 1.875 / 1.603 / 1.477 µs allowed: 16/2 µm 1.916 / 1.648 / 1.529; 12/2 µm 1.886 / 1.626 / 1.514; 12/1.5 µm 1.850 / 1.599 / 1.492; 8/1 µm 1.796 / 1.563 / 1.472, within the budget. But the same gate damped VR's overshoot after EN: at ff, −20 °C (IP runs) VREF overshoots 2.26 % with 32/4 µm, 6.32 % with 16/2, 7.22 % with 12/1.5 and 7.94 % with 8/1 (the sign-off run with 8/1: 8.00 % at ff, −20 °C and 6.79 % at 27 °C), against the project's row of 5 % (settle_overshoot, review R13), which is not eased. So the upper devices stay 32/4 µm, the overshoot row keeps its margin (2.26 % against 4.41 % untrimmed), and the settling budget stays missed at ss: the figures are in the sign-off run and `signoff/pending` (row vtrim_settle_budget). Left to try: damping VR's overshoot by the start-up's injector (lawmote_ref, drawn) rather than by a load on VR, so that the upper devices can shrink.
 - **Pass-tree leakage at ff, 85 °C (fixed).** On the buffer alone (trial, design run), VR lost 14.7 nA and VFB 10.3 nA into the trees: each off 0.5/0.5 µm pass device leaks about 4.7 nA with 0.5 V across it and its source at 0 V (long lv NMOS have the lower threshold in this kit), not the 0.1 nA first assumed; about 5 mV on VR. Tried in a scratch deck: 0.15/0.13 µm pass devices leak 0.34 nA each, two stacked 0.14 nA, but the off hold-downs on the selected nodes still leave about 2 nA on VR. Fix: every hold-down holds its node at the tail node (0.12 V at ff, 85 °C) instead of VSS, so an unselected stack sits at VGS = 0 and every off pass device at VGS = −V(tail): the same device leaks 0.21 nA with its source at 0.1 V and 9 pA at 0.2 V. On the buffer alone (schematic, ff, 85 °C, 1.32 V, code 15) VR loses 0.081 nA and VFB 0.203 nA, and VR rises 5.5 mV to 0.4851 V. The buffer's own stability bench then fell back to a transient operating point at ff (holding only the coarse side at VSS still fell back; holding only the fine side converged but brought back 4.7 nA): it takes its operating point in two passes like the others now, and `signoff run signoff/lawmote_buf.toml` passes.
+- **The high codes at ss, 1.08 V, −20 °C (open, review R47).** On the whole IP extracted, in runs outside the project's benches, codes 21, 23, 27 and 31 fail to settle within 3 µs of EN, and code 31 does not settle at all. Cause: the coarse tree's NMOS pass devices, gates at VDD, carry VFB (= VREF, near 0.7 V at these codes) to the chosen stack's gate and are near cut-off at ss cold, which puts a slow pole in the buffer's loop; the vtrim bench steps the codes at 27 °C only and trim_search sweeps temperature at the picked code only, so no bench sees it. Fix: none yet; a part trimmed to 0.600 V picks code 7 at ss (trim_search), and the README and datasheet say which codes fail (`signoff/pending`, vtrim_headroom).
 - **Each code's temperature coefficient (review R27).** `make vtrim-tempco CORNER=tt` (`tempco/lawmote_tempco.toml`, one run a code, the whole circuit on the extracted leaves, VREF swept −20..85 °C from a settle pass at −20 °C; box drift as the drift bench's extractor), at tt:
 
   | code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
